@@ -1,0 +1,152 @@
+igualperiod top: offset, reference and thermistor phases in MODE 01
+
+.param rth_ratio=0.55
+.param rref=4k
+.param mode1=0 mode0=1
+.param code=16
+
+* The run stops once the last phase asked for is complete, with 20 % margin over
+* the typical packet times: 0.6 us of delay and hysteresis, 2 us a pedestal unit
+* and 4 us for the full-scale packet. The trim asks for fewer phases.
+.param phases=3
+.param toff={0.6u + 2u*(1 + mode1*(1 - mode0))}
+.csparam tstop={25u + 32*1.2*(toff + (phases>1)*(toff + 4u) + (phases>2)*(toff + 4u*rth_ratio))}
+.include $ROOT/cells/igualperiod.spice
+.model igp_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+
+* SUPPLIES
+* Every node starts at 0 V. The logic supply ramps first, in 2 us, and VDD follows
+* from 2 to 7 us, so the shifters' pull-downs already hold when VDD rises.
+VDD vdd 0 PWL(0 0 2u 0 7u {vdd})
+VDDL vddl 0 PWL(0 0 2u {vlogic})
+
+* REFERENCE
+* A bandgap with 2 kohm of output resistance and its pin capacitance.
+VBGS vbgs 0 PWL(0 0 2u 0 7u 1.2)
+RBG vbgs vbg 2k
+CBG vbg 0 2p
+
+* SENSE STRING
+* R_ref beside the chip and R_th on the board, with a Kelvin trace to each sense
+* pin and 5 pF of pin and board capacitance on every pin.
+RREF exc_b mid_b {rref}
+RTH mid_b 0 {rth_ratio*rref}
+REXC exc exc_b 0.2
+RREFP refp exc_b 0.2
+RREFN refn mid_b 0.2
+RNTCP ntcp mid_b 0.2
+RNTCN ntcn 0 0.2
+CEXC exc 0 5p
+CREFP refp 0 5p
+CREFN refn 0 5p
+CNTCP ntcp 0 5p
+CNTCN ntcn 0 5p
+
+* LOGIC PINS
+* RSTN is released 20 us after the ramp. MODE (1.2 V) and TRIM (VDD) are static,
+* each through 1 kohm of trace from the controller.
+VRST rsts 0 PWL(0 0 25u 0 25.002u {vlogic})
+RRST rsts rstn 1k
+VM1 m1s 0 PWL(0 0 2u {mode1*vlogic})
+RM1 m1s mode1 1k
+VM0 m0s 0 PWL(0 0 2u {mode0*vlogic})
+RM0 m0s mode0 1k
+VT4 t4s 0 PWL(0 0 2u 0 7u {floor(code/16)*vdd})
+VT3 t3s 0 PWL(0 0 2u 0 7u {(floor(code/8)-2*floor(code/16))*vdd})
+VT2 t2s 0 PWL(0 0 2u 0 7u {(floor(code/4)-2*floor(code/8))*vdd})
+VT1 t1s 0 PWL(0 0 2u 0 7u {(floor(code/2)-2*floor(code/4))*vdd})
+VT0 t0s 0 PWL(0 0 2u 0 7u {(code-2*floor(code/2))*vdd})
+RT4 t4s trim4 1k
+RT3 t3s trim3 1k
+RT2 t2s trim2 1k
+RT1 t1s trim1 1k
+RT0 t0s trim0 1k
+
+* HOST INPUT
+COUT out 0 5p
+
+XDUT vdd 0 vddl vbg exc refp refn ntcp ntcn out rstn trim4 trim3 trim2 trim1 trim0
++ mode1 mode0 igualperiod
+
+* Trapezoidal integration with a tight truncation tolerance, as the comparator needs.
+.option method=trap reltol=1e-4 trtol=1
+.control
+save v(out) v(vdd) v(vddl) i(vdd) i(vddl) v(xdut.cmph) v(xdut.xcmp.raw) v(xdut.xsel.bpa) v(xdut.vint)
+tran 20n $&tstop 0 100n uic
+
+* thresholds from the supplies, since .param values do not reach the control block
+let vhl = 0.5*v(vddl)[length(v(vddl))-1]
+let vhh = 0.5*v(vdd)[length(v(vdd))-1]
+
+* OUT EDGES
+* Each edge time and the level after it go to out_edges.txt for the host decoder.
+shell rm -f out_edges.txt
+let k = 1
+let last = 0
+while k <= 400
+  meas tran te when v(out)=$&vhl cross=$&k
+  if te > last
+    meas tran lv find v(out) at=te+5n
+    print te lv >> out_edges.txt
+    let last = te
+  else
+    break
+  end
+  let k = k + 1
+end
+let nedges = k - 1
+echo "out_edges = $&nedges"
+
+* COMPARATOR EDGES PER SELECTOR STEP
+* Pedestal unit A steps at every selector transition in every phase.
+let ncmp = 0
+let nraw = 0
+let nstep = 0
+let k = 1
+while k <= 400
+  meas tran tc when v(xdut.cmph)=$&vhh cross=$&k from=30u
+  if tc > 0
+    let ncmp = k
+  else
+    break
+  end
+  let tc = 0
+  let k = k + 1
+end
+let k = 1
+while k <= 2000
+  meas tran tr when v(xdut.xcmp.raw)=$&vhh cross=$&k from=30u
+  if tr > 0
+    let nraw = k
+  else
+    break
+  end
+  let tr = 0
+  let k = k + 1
+end
+let k = 1
+while k <= 400
+  meas tran ts when v(xdut.xsel.bpa)=0.6 cross=$&k from=30u
+  if ts > 0
+    let nstep = k
+  else
+    break
+  end
+  let ts = 0
+  let k = k + 1
+end
+let edges_per_step = ncmp/nstep
+let raw_per_step = nraw/nstep
+echo "cmp_edges_per_step = $&edges_per_step"
+echo "raw_edges_per_step = $&raw_per_step"
+
+* SUPPLY CURRENT
+* Averaged from the release of RSTN to the end, whole packets in every phase.
+meas tran ivdd avg i(vdd) from=30u to=$&tstop
+meas tran ivddl avg i(vddl) from=30u to=$&tstop
+let idd = -ivdd*1e6
+let iddl = -ivddl*1e6
+echo "idd_ua = $&idd"
+echo "iddl_ua = $&iddl"
+.endc
+.end

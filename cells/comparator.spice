@@ -1,0 +1,150 @@
+.subckt comparator INP INN IBIAS OUT RESTART VDD VSS
+
+* BIAS
+XMB IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ 1 uA diode, long L for mirror accuracy
+XMT TAIL IBIAS VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ 1 uA tail
+XMBL VB IBIAS VDD VDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ 0.25 uA blanking ramp
+XMWC VW IBIAS VDD VDD sg13_hv_pmos w=0.3u l=30u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ about 10 nA watchdog ramp, W/L 1/100 of the diode
+XMDP NDD IBIAS VDD VDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ 0.25 uA for the watchdog discharge
+XMDN NDD NDD VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* FIRST STAGE
+* PMOS pair in weak inversion into diode loads, with cross-coupled NMOS at half the
+* diodes' width for gain. The stage has no hysteresis: a latched load, and then a
+* hysteresis current switched by RAW, both made a fold that ngspice could not
+* integrate through. Chatter at a crossing is held off by the blanking one-shot and
+* by re-arming only once RAW has settled at the new level.
+XM1 NA INP TAIL VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u          $ large pair for 100 uV rms, 20 fF on INP
+XM2 NB INN TAIL VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM3 NA NA VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4 NB NB VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5 NA NB VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ positive feedback below one, gain only
+XM6 NB NA VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* SECOND STAGE
+XM7 NC NA VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ copies the INP side
+XM8 NX NB VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ copies the INN side
+XM9 NC NC VDD VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM10 NX NC VDD VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* RAW OUTPUT
+* NX moves at a fraction of a uA, so the first inverter is long and narrow to keep
+* its crowbar current small. RAW is high while INP is above the window.
+XM11 RAW NX VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM12 RAW NX VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM13 RAWN RAW VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM14 RAWN RAW VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* OUTPUT LATCH
+* Transparent while armed. The feedback inverter is weak, so the pass gate
+* overrides it.
+XM20 RAWN ARM LN VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM21 RAWN ARMB LN VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM22 OUTI LN VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM23 OUTI LN VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM24 LN OUTI VSS VSS sg13_hv_nmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u               $ weak keeper
+XM25 LN OUTI VDD VDD sg13_hv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM26 OUTB OUTI VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM27 OUTB OUTI VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM28 OUT OUTB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ drives the down shifter and its wire
+XM29 OUT OUTB VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* EDGE PULSE
+* OUTD follows OUT about 20 ns late. Wherever the two differ, the stacks below
+* empty the blanking and watchdog capacitors and disarm the latch.
+XM30 OD1 OUT VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM31 OD1 OUT VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM32 OUTD OD1 VSS VSS sg13_hv_nmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u               $ starved pair, 20 ns into C1
+XM33 OUTD OD1 VDD VDD sg13_hv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XC1 OUTD VSS cap_cmim w=5u l=5u                                                                    $ 40 fF
+XM34 OUTDB OUTD VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM35 OUTDB OUTD VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* BLANKING ONE-SHOT
+* 0.25 uA into 170 fF reaches the inverter threshold in about 1.2 us. VDD/2 and
+* the MIM spread move the same way at the corners, so the window stays near.
+XC2 VB VSS cap_cmim w=10u l=10u                                                                    $ 150 fF
+XM40 VB OUT B1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM41 B1 OUTDB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM42 VB OUTB B2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM43 B2 OUTD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM44 BLANK VB VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u                 $ slow input, long devices
+XM45 BLANK VB VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM46 BLANKB BLANK VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM47 BLANKB BLANK VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ARMING
+* ARM is set once blanking is over and the raw output agrees with OUT, so a kick
+* that outlasts the blanking window is waited out instead of accepted. A
+* restart sets it too. The edge pulse clears it, and wins over the set path.
+XM50 ARMB ARM VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u                $ weak keeper pair
+XM51 ARMB ARM VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM52 ARM ARMB VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM53 ARM ARMB VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM54 ARM BLANK A1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM55 A1 RAW A2 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM56 A2 OUT VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM57 A1 RAWN A3 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM58 A3 OUTB VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM59 ARM RESTARTB VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM60 ARM OUT C1N VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ strong clear
+XM61 C1N OUTDB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM62 ARM OUTB C2N VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM63 C2N OUTD VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WATCHDOG
+* 10 nA into 1 pF crosses the Schmitt trigger's upper threshold after about
+* 200 us without an edge. RESTART then drains the capacitor at 0.25 uA down to
+* the lower threshold, which sets a pulse of a few us, and the ramp starts again.
+XC3 VW VSS cap_cmim w=25u l=25u                                                                    $ 0.94 pF
+XM70 VW OUT W1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM71 W1 OUTDB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM72 VW OUTB W2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM73 W2 OUTD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM74 VW RESTART W3 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM75 W3 NDD VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ 0.25 uA drain
+
+* Schmitt trigger, long devices against crowbar current on the slow ramp
+XM80 SX VW S1 VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM81 S1 VW VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM82 S1 SX VDD VSS sg13_hv_nmos w=0.6u l=1u as=0.2p ad=0.2p ps=1.88u pd=1.88u                   $ feedback sets the upper threshold
+XM83 SX VW S2 VDD sg13_hv_pmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM84 S2 VW VDD VDD sg13_hv_pmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM85 S2 SX VSS VDD sg13_hv_pmos w=0.6u l=1u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XM86 RESTART SX VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM87 RESTART SX VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM88 RESTARTB RESTART VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM89 RESTARTB RESTART VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WIRE LOADS
+* Every logic node and every node between stacked devices carries its wire, which
+* also keeps the stacks' inner nodes from floating in simulation.
+XW1 INP VSS cparasitic C=5f
+XW2 NX VSS cparasitic C=3f
+XW26 NA VSS cparasitic C=10f                                                                       $ the latch's own nodes: their wire also
+XW27 NB VSS cparasitic C=10f                                                                       $ keeps the regeneration resolvable in time
+XW28 NC VSS cparasitic C=5f
+XW3 VB VSS cparasitic C=20f                                                                        $ part of the blanking time
+XW4 OUT VSS cparasitic C=5f
+XW5 ARM VSS cparasitic C=3f
+XW6 ARMB VSS cparasitic C=3f
+XW7 A1 VSS cparasitic C=3f
+XW8 A2 VSS cparasitic C=3f
+XW9 A3 VSS cparasitic C=3f
+XW10 C1N VSS cparasitic C=3f
+XW11 C2N VSS cparasitic C=3f
+XW12 LN VSS cparasitic C=3f
+XW13 OUTI VSS cparasitic C=3f
+XW14 BLANK VSS cparasitic C=3f
+XW15 BLANKB VSS cparasitic C=3f
+XW16 RAW VSS cparasitic C=3f
+XW17 RAWN VSS cparasitic C=3f
+XW18 SX VSS cparasitic C=3f
+XW19 S1 VSS cparasitic C=3f
+XW20 S2 VSS cparasitic C=3f
+XW21 W1 VSS cparasitic C=3f
+XW22 W2 VSS cparasitic C=3f
+XW23 W3 VSS cparasitic C=3f
+XW24 B1 VSS cparasitic C=3f
+XW25 B2 VSS cparasitic C=3f
+.ends comparator

@@ -1,0 +1,303 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from igualperiod.host import RecordError, classify, decode, read_record
+
+CASES = Path(__file__).parent / "cases"
+
+N_BENCH = 32
+T_OFF = 2.5e-6
+T_REF = 6.5e-6
+T_X = 4.1e-6
+M = (T_X - T_OFF) / (T_REF - T_OFF)      # 0.4
+DELTA_TRIMMED = 4.0e-6
+
+
+# SEQUENCER MODEL
+
+def out_record(periods, n_packets=N_BENCH, phases=7, first_phase=0, toggle=1):
+    """OUT edges of the sequencer and the start time of every phase.
+
+    periods(phase, packet) gives the packet time. The default toggle state matches
+    the RTL after reset, where OUT has no edge at either offset boundary.
+    """
+    time = 0.0
+    out = None
+    times, levels, starts = [], [], []
+    for count in range(phases):
+        phase = (first_phase + count) % 3
+        starts.append(time)
+        for packet in range(n_packets):
+            cmp = 1 - packet % 2
+            toggle ^= cmp
+            level = cmp if phase == 0 else toggle
+            if level != out:
+                times.append(time)
+                levels.append(level)
+                out = level
+            time += periods(phase, packet)
+    return np.array(times), np.array(levels), starts
+
+
+def steady(t_off=T_OFF, t_ref=T_REF, t_x=T_X):
+    return lambda phase, packet: (t_off, t_ref, t_x)[phase]
+
+
+def first_edge_after(times, start):
+    return int(np.searchsorted(times, start - 1e-15))
+
+
+def write_record(path, times, levels):
+    lines = [f"{float(time)!r} {level}" for time, level in zip(times, levels)]
+    path.write_text("# OUT edges\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def check_reading(reading, t_off=T_OFF, t_ref=T_REF, t_x=T_X):
+    assert reading.t_off == pytest.approx(t_off, abs=1e-12)
+    assert reading.t_ref == pytest.approx(t_ref, abs=1e-12)
+    assert reading.t_x == pytest.approx(t_x, abs=1e-12)
+    assert reading.m == pytest.approx((t_x - t_off) / (t_ref - t_off), rel=1e-9, abs=1e-9)
+
+
+# KNOWN ANSWERS
+
+def test_steady_record():
+    times, _, starts = out_record(steady())
+    reading = decode(times, N_BENCH)
+    check_reading(reading)
+    assert reading.m == pytest.approx(0.4, abs=1e-9)
+    assert reading.status == "ok"
+
+    # The first whole offset phase is the second one, at phase index 3.
+    assert reading.offset_edge == first_edge_after(times, starts[3])
+    assert reading.reference_edge == first_edge_after(times, starts[4])
+    assert reading.thermistor_edge == first_edge_after(times, starts[5])
+
+
+@pytest.mark.parametrize("first_phase, offset_index", [(1, 2), (2, 1)])
+def test_rotated_phase_order(first_phase, offset_index):
+    times, _, starts = out_record(steady(), first_phase=first_phase)
+    reading = decode(times, N_BENCH)
+    check_reading(reading)
+    assert reading.offset_edge == first_edge_after(times, starts[offset_index])
+
+
+@pytest.mark.parametrize("n_packets, toggle", [(32, 1), (32, 0), (30, 1), (30, 0)])
+def test_boundaries_with_and_without_edges(n_packets, toggle):
+    # An odd count of cycles a phase moves the odd half-period from one offset
+    # boundary to the other, from cycle to cycle.
+    times, _, starts = out_record(steady(), n_packets=n_packets, phases=10, toggle=toggle)
+    for first in (0, 3):
+        reading = decode(times[first_edge_after(times, starts[first] + 1e-9):], n_packets)
+        check_reading(reading)
+
+    reading = decode(times, n_packets)
+    assert reading.offset_edge == first_edge_after(times, starts[3])
+    assert reading.reference_edge == first_edge_after(times, starts[4])
+    assert reading.thermistor_edge == first_edge_after(times, starts[5])
+
+
+@pytest.mark.parametrize("n_packets, toggle", [(32, 1), (32, 0), (30, 1), (30, 0)])
+def test_disturbed_packets_are_skipped(n_packets, toggle):
+    def periods(phase, packet):
+        scale = 1.2 if packet < 8 else 1.0
+        return scale * (T_OFF, T_REF, T_X)[phase]
+
+    times, _, _ = out_record(periods, n_packets=n_packets, phases=10, toggle=toggle)
+    check_reading(decode(times, n_packets, skip=8))
+    assert abs(decode(times, n_packets, skip=6).m - M) > 1e-3
+
+
+def test_window():
+    # Packets past the window are changed, so a reading that uses them is wrong.
+    last = {0: 8 + 12, 1: 8 + 4, 2: 8 + 6}
+
+    def periods(phase, packet):
+        scale = 1.1 if packet >= last[phase] else 1.0
+        return scale * (T_OFF, T_REF, T_X)[phase]
+
+    times, _, _ = out_record(periods)
+    check_reading(decode(times, N_BENCH, window_s=31e-6))
+    assert abs(decode(times, N_BENCH).t_off - T_OFF) > 1e-9
+
+
+def test_window_longer_than_phase():
+    times, _, _ = out_record(steady())
+    with pytest.raises(RecordError, match="window"):
+        decode(times, N_BENCH, window_s=1e-3)
+
+
+def test_product_phase_length():
+    times, _, _ = out_record(steady(), n_packets=65536, phases=5, first_phase=2)
+    check_reading(decode(times, 65536, window_s=100e-3))
+
+
+# RECORD FILES
+
+def test_record_file_and_swapped_polarity(tmp_path):
+    times, levels, _ = out_record(steady())
+    for name, written in (("out.txt", levels), ("inverted.txt", 1 - levels)):
+        record = read_record(write_record(tmp_path / name, times, written))
+        assert record.start_level == 1 - written[0]
+        assert np.array_equal(record.times, times)
+        check_reading(decode(record.times, N_BENCH))
+
+
+def test_repeated_level(tmp_path):
+    times, levels, _ = out_record(steady())
+    levels[5] = levels[4]
+    with pytest.raises(RecordError, match=r":7: level \d repeats"):
+        read_record(write_record(tmp_path / "out.txt", times, levels))
+
+
+def test_time_going_back(tmp_path):
+    times, levels, _ = out_record(steady())
+    times[5] = times[4]
+    with pytest.raises(RecordError, match=":7: time .* does not follow"):
+        read_record(write_record(tmp_path / "out.txt", times, levels))
+
+
+def test_garbled_record():
+    with pytest.raises(RecordError, match=r"garbled_record.txt:4: time 'five' is not a number"):
+        read_record(CASES / "garbled_record.txt")
+
+
+def test_missing_record(tmp_path):
+    with pytest.raises(FileNotFoundError, match="absent.txt"):
+        read_record(tmp_path / "absent.txt")
+
+
+def test_empty_record(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("# no edges\n\n")
+    with pytest.raises(RecordError, match="no edges"):
+        read_record(path)
+
+
+# MISSING AND EXTRA EDGES
+
+def phase_middle(times, starts, phase_index):
+    middle = 0.5 * (starts[phase_index] + starts[phase_index + 1])
+    return first_edge_after(times, middle)
+
+
+@pytest.mark.parametrize("phase_index", [3, 4, 5])
+def test_missing_edge(phase_index):
+    times, _, starts = out_record(steady())
+    index = phase_middle(times, starts, phase_index)
+    with pytest.raises(RecordError, match="missing or extra edge"):
+        decode(np.delete(times, index), N_BENCH)
+
+
+@pytest.mark.parametrize("phase_index", [3, 4, 5])
+def test_extra_edge(phase_index):
+    times, _, starts = out_record(steady())
+    index = phase_middle(times, starts, phase_index)
+    extra = 0.5 * (times[index] + times[index + 1])
+    with pytest.raises(RecordError, match="missing or extra edge"):
+        decode(np.insert(times, index + 1, extra), N_BENCH)
+
+
+def test_missing_edge_in_skipped_packets():
+    times, _, starts = out_record(steady())
+    index = first_edge_after(times, starts[4]) + 1
+    with pytest.raises(RecordError, match="missing or extra edge"):
+        decode(np.delete(times, index), N_BENCH)
+
+
+def test_too_short():
+    times, _, starts = out_record(steady())
+    with pytest.raises(RecordError, match="too short"):
+        decode(times[times < starts[5] + 5e-6], N_BENCH)
+
+
+def test_no_offset_phase():
+    with pytest.raises(RecordError, match="too short"):
+        decode(np.arange(200) * 5e-6, N_BENCH)
+
+
+# FAULTS
+
+@pytest.mark.parametrize("t_ref, t_x, status", [
+    (T_REF, T_X, "ok"),
+    (T_OFF + 0.1e-6, 80e-6, "open_thermistor"),
+    (60e-6, T_OFF, "open_reference"),
+    (T_REF, T_OFF + 0.01 * DELTA_TRIMMED, "short_thermistor"),
+    (T_OFF + 0.1e-6, T_X, "invalid_reference"),
+])
+def test_fault_records(t_ref, t_x, status):
+    times, _, _ = out_record(steady(t_ref=t_ref, t_x=t_x))
+    reading = decode(times, N_BENCH, delta_trimmed=DELTA_TRIMMED)
+    check_reading(reading, t_ref=t_ref, t_x=t_x)
+    assert reading.status == status
+
+
+@pytest.mark.parametrize("share, x_span, status", [
+    (0.79, 1.0, "invalid_reference"),
+    (0.81, 1.0, "ok"),
+    (1.24, 1.0, "ok"),
+    (1.26, 1.0, "open_reference"),
+    (0.79, 3.9, "invalid_reference"),
+    (0.79, 4.1, "open_thermistor"),
+    (1.0, 4.1, "ok"),
+    (1.26, 4.1, "open_reference"),
+    (1.0, 0.021, "ok"),
+    (1.0, 0.019, "short_thermistor"),
+])
+def test_fault_thresholds(share, x_span, status):
+    t_ref = T_OFF + share * DELTA_TRIMMED
+    t_x = T_OFF + x_span * DELTA_TRIMMED
+    m = (t_x - T_OFF) / (t_ref - T_OFF)
+    assert classify(T_OFF, t_ref, t_x, m, DELTA_TRIMMED) == status
+
+
+def test_equal_reference_and_offset_without_trimmed_value():
+    assert classify(T_OFF, T_OFF, T_X, float("nan"), None) == "invalid_reference"
+
+
+def test_no_skip():
+    times, _, _ = out_record(steady())
+    check_reading(decode(times, N_BENCH, skip=0))
+
+
+def test_no_validity_test_without_trimmed_value():
+    times, _, _ = out_record(steady(t_ref=60e-6, t_x=T_X))
+    assert decode(times, N_BENCH).status == "ok"
+
+
+# RECORDS FROM RESET
+
+def reset_record(periods=steady()):
+    """Three phases from RSTN, with a slow first crossing and no edge at the end."""
+    times, _, starts = out_record(periods, phases=4)
+    times = times[1:][times[1:] < starts[3]]
+    return np.concatenate(([times[0] - 20e-6], times)), starts
+
+
+def test_record_from_reset():
+    times, starts = reset_record()
+    reading = decode(times, N_BENCH, from_reset=True)
+    check_reading(reading)
+    assert reading.reference_edge == first_edge_after(times, starts[1])
+    assert reading.thermistor_edge == first_edge_after(times, starts[2])
+
+
+def test_start_up_packets_are_skipped():
+    def periods(phase, packet):
+        scale = 1.3 if phase == 0 and packet < 8 else 1.0
+        return scale * (T_OFF, T_REF, T_X)[phase]
+
+    times, _ = reset_record(periods)
+    check_reading(decode(times, N_BENCH, from_reset=True))
+    with pytest.raises(RecordError, match="missing or extra edge"):
+        decode(times, N_BENCH)
+
+
+def test_record_from_reset_with_missing_edge():
+    times, starts = reset_record()
+    index = first_edge_after(times, 0.5 * (starts[2] + starts[3]))
+    with pytest.raises(RecordError, match="missing or extra edge"):
+        decode(np.delete(times, index), N_BENCH, from_reset=True)

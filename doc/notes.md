@@ -1,0 +1,118 @@
+# Design notes
+
+Failures met while building igualperiod, each with its cause and fix. Figures are
+from the schematic at tt unless a note says otherwise.
+
+## Comparator
+
+- **Raw output inverted.** The second stage pulls NX low while INP is above INN, and
+  two inverters followed it, so RAW was high below the window. Found in the
+  comparator bench (the first accepted edge came on the falling ramp). RAW is now
+  taken after one inverter.
+- **Hysteresis that ngspice cannot integrate.** Cross-coupled loads at 1.15 of the
+  diodes' width gave 11.6 mV of hysteresis in the comparator bench, but in the whole
+  circuit every run stopped with a time step too small at a comparator edge, where
+  the latched load regenerates through a fold. A hysteresis current switched by RAW
+  failed the same way in the comparator bench. The first stage now has no
+  hysteresis (cross-coupled loads at 0.5, gain only), and chatter at a crossing is
+  held off by the blanking window and the re-arm rule. The plan's 10 mV window is
+  therefore not met; it only adds C_int*V_hys to every packet, which cancels in M.
+- **Time step too small at the first edge.** The arming latch's set and clear paths
+  briefly fight, and the inner nodes of the stacked devices float, so ngspice stopped
+  at the first accepted edge. Each logic node now carries its wire load, and every
+  deck with the comparator runs trapezoidal integration with `trtol=1`.
+- **Bias node dragged below ground.** A bench current sink on IBIAS pulled the pin
+  negative while the supply ramped, and the run stopped. The benches feed IBIAS from
+  an NMOS mirror, as the bias converter does.
+
+## Benches
+
+- **Operating point of the whole circuit.** The latches make the DC solution
+  ill-posed, and the transient's initial point failed although a plain `op`
+  converged. Every deck with logic starts from 0 V with `uic` and ramps the supplies
+  in 5 us, which is also the power-up the circuit must survive.
+- **Parameters in the control block.** Brace expressions are not evaluated inside
+  `.control`, so the first top run had no stop time. Thresholds now come from the
+  supply waveforms and the stop time from `.csparam`.
+- **Whole-circuit run time.** With about 680 devices a time step of the top deck cost
+  about 29 ms, and KLU saved 13 %. The bias converter's mirror ratios were built from
+  separate unit devices (50 for I_exc). Each group is now one device with a finger
+  per unit, which keeps the unit layout and the area-scaled mismatch, and removed 60
+  devices with no change in the converter's figures.
+
+## Sequencer in the loop
+
+- **Parity stuck, so M3 never calibrated.** The input bridge reports a comparator edge
+  as unknown for a few tens of ps between its two thresholds, and Verilog counts 0->x
+  and x->1 as two rising edges, so the parity register toggled twice per cycle. CAL2
+  came in every down slot and M1, fed by an uncalibrated M3, carried a fraction of
+  its current. The d_cosim wrapper now reads an unknown input as 0. A single bridge
+  threshold was tried first and made a slowly ramping input chatter at power-up.
+- **Sequencer silently absent.** A copy of a run folder without signoff's link to the
+  compiled sequencer ran with every d_cosim output at 0; ngspice printed only
+  "Unable to open input file". Debug copies now keep the link.
+
+## Whole circuit
+
+- **Time step too small during power-up.** With VDD and VDDL ramping together, all
+  twelve up shifters sat balanced near 1.3 V while neither pull-down could act, then
+  regenerated at once. The decks ramp the logic supply first (0 to 2 us) and VDD
+  after it (2 to 7 us).
+- **Time step too small at comparator edges.** Every whole-circuit run stopped at a
+  comparator edge, in the first stage's latched load (see the comparator notes). Gear,
+  looser tolerances and rshunt did not help; the latch is gone, its nodes carry 10 fF
+  of wire, and the decks run trapezoidal integration with `trtol=1`.
+- **Reference kicked by the pedestal.** Each pedestal unit takes about 1 pC from VBG
+  at every edge, through the reference's 2 kohm. The VBG bus carries 5 pF on chip.
+- **Sub-picosecond steps.** About half of the time steps were under 1 ns, at the
+  edges of the logic inside the analog cells and of the kit buffers driving the
+  shifters. The buffer outputs now carry their 30 fF routes and the bridges have
+  0.5 ns edges.
+- **Up shifter's edges the wrong way round.** Y was the inverse of XB, so the on
+  edge led the off edge by 2 ns. Y now follows X through two inverters, and the off
+  edge leads by 0.8 to 1.3 ns at the three corners.
+- **TRIM shifters.** TRIM<4:0> are static bits for the 3.3 V bias converter, so they
+  are specified as VDD-domain inputs and their five shifters were removed.
+
+## Current source
+
+- **First design would not simulate.** A cell with three switched cascodes per copy
+  device and cross-coupled NOR break-before-make (about 190 devices) stopped with a
+  time step too small a few ns after control edges in every run, and its bench was
+  estimated at 200 to 300 s of CPU. It was replaced by a first cut of about 55
+  devices in which every order comes from RC delays and from series and parallel
+  switch pairs, with no logic gates.
+- **Delay cell polarity and shorted dummy** (first design). Three inversions around
+  an RC gave an inverted delayed control, and a dummy with drain and source on one
+  node gave NaN. The dummies now close their channel through one square of rppd.
+- **Charge sharing at the start of calibration.** A drain node jumps by 0.45 to 1.2 V
+  as its cell changes from delivery to calibration. Closing the hold switch at the
+  same moment shares that node's 20 fF with the 5 pF hold capacitor, a few mV, and a
+  1.9 us slot settles only 70 % of it back. The hold switch is now a series pair that
+  closes 6 ns after the path, and the replica holds the IREF line until then. The
+  mismatch fell only from 27,600 to 23,100 ppm on 1.9 us slots, so M1's drain (which
+  has no pre-charge) and the slow settling remain open.
+
+## Bias converter
+
+- **Start-up latched in a second state.** The start-up kick was first drawn from the
+  cascode gate, which dragged the follower drain down through R_c, and at slow_cold
+  with a 1 ms ramp the loop stuck at I_exc = 206 uA. The kick now comes from the
+  mirror gate through a weaker device.
+- **Floating OTA tail.** The tail gate of the core OTA was on an unconnected net, so
+  the operating point was singular. It now sits on the NMOS mirror gate.
+- **IREF bench load below compliance.** Two stacked PMOS diodes held the IREF pin at
+  0.6 V at slow_cold, the cascode went into triode and I_exc/I_ref read 106.6. A
+  single diode holds the pin at 1.6 to 1.9 V, as the current source does.
+- **Supplies at 0 V in op and ac.** PWL supply sources without a `dc` value gave 0 V
+  in the ac analysis. Each now has its `dc` value.
+
+## Integrator OTA
+
+- **Tail noise at the input.** With the input pair's bulks on the tail, the gate-bulk
+  capacitance carried tail and bias noise into INN (271 nV/rtHz at 10 Hz). The bulks
+  now sit on VDD (191 nV/rtHz).
+- **Slow recovery after a packet.** The tail (6.5 uA) is larger than a fold sink
+  (5 uA), so a slewing pair starves one cascode and its fold node runs up to the
+  tail. A PMOS clamp on each fold node catches it 0.3 to 0.6 V above its working
+  point, and a 3 pC packet is absorbed within 0.8 us at the three corners.
