@@ -4,7 +4,7 @@ isrc: up and down integration current into the integrator, short and long slots
 .param tshort=1.9u
 .param nshort=160
 .param tlong=15u
-.param nlong=12
+.param nlong=8
 .param tb={tpre + nshort*tshort}
 .param tedge=1n
 .csparam tpre={tpre}

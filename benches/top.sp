@@ -5,12 +5,17 @@ igualperiod top: offset, reference and thermistor phases in MODE 01
 .param mode1=0 mode0=1
 .param code=16
 
-* The run stops once the last phase asked for is complete, with 20 % margin over
-* the typical packet times: 0.6 us of delay and hysteresis, 2 us a pedestal unit
-* and 4 us for the full-scale packet. The trim asks for fewer phases.
+* The run stops once the last phase asked for is complete, with 12 % margin over
+* the packet times seen at tt: 1.4 us of delays, 2 us a pedestal unit and 4 us for
+* the full-scale packet. The current scales as 1/R_t, so the charge parts follow
+* the corner's rppd sheet resistance. The trim asks for fewer phases.
 .param phases=3
-.param toff={0.6u + 2u*(1 + mode1*(1 - mode0))}
-.csparam tstop={25u + 32*1.2*(toff + (phases>1)*(toff + 4u) + (phases>2)*(toff + 4u*rth_ratio))}
+.param kres={rsh_rppd/260}
+.param tped={2u*(1 + mode1*(1 - mode0))}
+.param toff={1.4u + tped*kres}
+.param tref={1.4u + (tped + 4u)*kres}
+.param tx={1.4u + (tped + 4u*rth_ratio)*kres}
+.csparam tstop={50u + 32*1.12*(toff + (phases>1)*tref + (phases>2)*tx)}
 .include $ROOT/cells/igualperiod.spice
 .model igp_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
@@ -43,9 +48,10 @@ CNTCP ntcp 0 5p
 CNTCN ntcn 0 5p
 
 * LOGIC PINS
-* RSTN is released 20 us after the ramp. MODE (1.2 V) and TRIM (VDD) are static,
+* RSTN is released at 50 us, 43 us after VDD: the preset of the hold capacitors
+* from the replicas takes up to about 25 us at slow_cold. MODE (1.2 V) and TRIM (VDD) are static,
 * each through 1 kohm of trace from the controller.
-VRST rsts 0 PWL(0 0 25u 0 25.002u {vlogic})
+VRST rsts 0 PWL(0 0 50u 0 50.002u {vlogic})
 RRST rsts rstn 1k
 VM1 m1s 0 PWL(0 0 2u {mode1*vlogic})
 RM1 m1s mode1 1k
@@ -68,8 +74,9 @@ COUT out 0 5p
 XDUT vdd 0 vddl vbg exc refp refn ntcp ntcn out rstn trim4 trim3 trim2 trim1 trim0
 + mode1 mode0 igualperiod
 
-* Trapezoidal integration with a tight truncation tolerance, as the comparator needs.
-.option method=trap reltol=1e-4 trtol=1
+* Trapezoidal integration with a tight truncation tolerance, as the comparator needs,
+* and KLU, which ran the whole circuit 13 % faster than the default solver.
+.option method=trap reltol=1e-4 trtol=1 klu
 .control
 save v(out) v(vdd) v(vddl) i(vdd) i(vddl) v(xdut.cmph) v(xdut.xcmp.raw) v(xdut.xsel.bpa) v(xdut.vint)
 tran 20n $&tstop 0 100n uic
@@ -98,13 +105,15 @@ let nedges = k - 1
 echo "out_edges = $&nedges"
 
 * COMPARATOR EDGES PER SELECTOR STEP
-* Pedestal unit A steps at every selector transition in every phase.
+* Pedestal unit A steps at every selector transition in every phase. The count
+* stops 5 us before the end, so no edge is cut off from its step.
+let tcount = tstop - 5u
 let ncmp = 0
 let nraw = 0
 let nstep = 0
 let k = 1
 while k <= 400
-  meas tran tc when v(xdut.cmph)=$&vhh cross=$&k from=30u
+  meas tran tc when v(xdut.cmph)=$&vhh cross=$&k from=55u to=$&tcount
   if tc > 0
     let ncmp = k
   else
@@ -115,7 +124,7 @@ while k <= 400
 end
 let k = 1
 while k <= 2000
-  meas tran tr when v(xdut.xcmp.raw)=$&vhh cross=$&k from=30u
+  meas tran tr when v(xdut.xcmp.raw)=$&vhh cross=$&k from=55u to=$&tcount
   if tr > 0
     let nraw = k
   else
@@ -126,7 +135,7 @@ while k <= 2000
 end
 let k = 1
 while k <= 400
-  meas tran ts when v(xdut.xsel.bpa)=0.6 cross=$&k from=30u
+  meas tran ts when v(xdut.xsel.bpa)=0.6 cross=$&k from=55u to=$&tcount
   if ts > 0
     let nstep = k
   else
@@ -142,8 +151,8 @@ echo "raw_edges_per_step = $&raw_per_step"
 
 * SUPPLY CURRENT
 * Averaged from the release of RSTN to the end, whole packets in every phase.
-meas tran ivdd avg i(vdd) from=30u to=$&tstop
-meas tran ivddl avg i(vddl) from=30u to=$&tstop
+meas tran ivdd avg i(vdd) from=55u to=$&tstop
+meas tran ivddl avg i(vddl) from=55u to=$&tstop
 let idd = -ivdd*1e6
 let iddl = -ivddl*1e6
 echo "idd_ua = $&idd"

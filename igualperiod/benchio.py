@@ -10,8 +10,8 @@ from igualperiod.host import RecordError
 
 PRINT_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
-# RSTN rises at 25 us in the top deck; OUT edges before it belong to the power-up.
-RESET_RELEASE_S = 25e-6
+# RSTN rises at 50 us in the top deck; OUT edges before it belong to the power-up.
+RESET_RELEASE_S = 50e-6
 
 
 # EDGE DUMPS

@@ -64,6 +64,18 @@ def measure_iint(t_off1, t_off2, t_ref1, r_ref, v_bg, ratio=MIRROR_RATIO, units=
     return Measurement(i_int=i_int, c_s=c_s, c_o=c_o)
 
 
+def iint_from_cs(t_off1, t_off2, c_s, v_bg, units=PEDESTAL_UNITS):
+    """I_int from the two offset packets with a C_s already measured at this code's trim."""
+    for name, value in (("t_off1", t_off1), ("t_off2", t_off2), ("c_s", c_s), ("v_bg", v_bg)):
+        if not (math.isfinite(value) and value > 0):
+            raise TrimError(f"{name} = {value!r} must be positive")
+    if t_off2 <= t_off1:
+        raise TrimError(f"t_off2 ({t_off2!r} s) must exceed t_off1 ({t_off1!r} s), "
+                        f"since MODE 10 doubles the pedestal")
+    c_o = c_s / units
+    return Measurement(i_int=c_o * v_bg / (t_off2 - t_off1), c_s=c_s, c_o=c_o)
+
+
 def trim_scale(code):
     """R_t/R0 at a trim code."""
     return 0.84 + 0.01 * code

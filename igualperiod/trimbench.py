@@ -20,16 +20,12 @@ PACKETS = 32
 
 # DECKS
 
-def deck_text(header, netlist, temp, mode, code):
-    """The top deck with the corner's models, the trim's mode, code and temperature.
-
-    MODE 01 runs to the end of the reference phase, MODE 10 to the end of the
-    offset phase, which is all the trim reads.
-    """
+def deck_text(header, netlist, temp, mode, code, phases):
+    """The top deck with the corner's models, the trim's mode, code and temperature,
+    run to the end of the given number of phases."""
     body = TOP_DECK.read_text().split("\n", 1)[1]
     body = body.replace("$ROOT", str(ROOT))
     mode1, mode0 = {"01": (0, 1), "10": (1, 0)}[mode]
-    phases = {"01": 2, "10": 1}[mode]
     overrides = (f".temp {temp}\n"
                  f".param rth_ratio={RTH_RATIO}\n"
                  f".param mode1={mode1} mode0={mode0}\n"
@@ -40,10 +36,10 @@ def deck_text(header, netlist, temp, mode, code):
             f".include {header}\n.include {netlist}\n{body}")
 
 
-def simulate(folder, header, netlist, temp, mode, code):
-    """Runs one deck in its own folder and returns the decoded reading."""
+def simulate(folder, header, netlist, temp, mode, code, phases):
+    """Runs one deck in its own folder and returns its offset and reference packet times."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text(header, netlist, temp, mode, code))
+    (folder / "run.sp").write_text(deck_text(header, netlist, temp, mode, code, phases))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
@@ -58,7 +54,7 @@ def simulate(folder, header, netlist, temp, mode, code):
     vlogic = float(os.environ["SIGNOFF_VLOGIC"])
     benchio.write_record(folder / "out_record.txt", times, levels, 0.5 * vlogic)
     record = host.read_record(folder / "out_record.txt")
-    return packet_times(record.times, PACKETS, with_reference=(mode == "01"))
+    return packet_times(record.times, PACKETS, with_reference=(phases > 1))
 
 
 def packet_times(times, n_packets, skip=8, with_reference=True):
@@ -86,14 +82,22 @@ def packet_times(times, n_packets, skip=8, with_reference=True):
     return t_off, t_ref
 
 
-def measure(base, label, header, netlist, temp, code):
-    """MODE 01 and MODE 10 side by side, then I_int from the two offset packets."""
+def measure(base, label, header, netlist, temp, code, c_s=None):
+    """MODE 01 and MODE 10 side by side, then I_int from the two offset packets.
+
+    Without c_s, MODE 01 also runs its reference phase, from which C_s follows
+    (the trim's first step). With it, both runs stop after the offset phase.
+    """
+    phases = {"01": 1 if c_s else 2, "10": 1}
     runs = {mode: base / f"{label}_mode{mode}" for mode in ("01", "10")}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {mode: pool.submit(simulate, folder, header, netlist, temp, mode, code)
+        futures = {mode: pool.submit(simulate, folder, header, netlist, temp, mode, code,
+                                     phases[mode])
                    for mode, folder in runs.items()}
         (t_off1, t_ref1), (t_off2, _) = futures["01"].result(), futures["10"].result()
-    return trim.measure_iint(t_off1, t_off2, t_ref1, trim.R_REF, trim.V_BG)
+    if c_s is None:
+        return trim.measure_iint(t_off1, t_off2, t_ref1, trim.R_REF, trim.V_BG)
+    return trim.iint_from_cs(t_off1, t_off2, c_s, trim.V_BG)
 
 
 # TRIM FLOW
@@ -106,11 +110,13 @@ def main():
 
     untrimmed = measure(base, "trim_27c", header, netlist, TRIM_TEMP, trim.CODE_NOMINAL)
     code = trim.compute_code(untrimmed.i_int)
-    confirmed = measure(base, "confirm_27c", header, netlist, TRIM_TEMP, code.code)
+    confirmed = measure(base, "confirm_27c", header, netlist, TRIM_TEMP, code.code,
+                        untrimmed.c_s)
     if corner_temp == TRIM_TEMP:
         at_corner = confirmed
     else:
-        at_corner = measure(base, "corner", header, netlist, corner_temp, code.code)
+        at_corner = measure(base, "corner", header, netlist, corner_temp, code.code,
+                            untrimmed.c_s)
 
     print(f"code = {code.code}")
     print(f"code_clamped = {int(code.clamped)}")

@@ -30,8 +30,8 @@ def test_record_levels_follow_the_threshold(tmp_path):
 
 
 def test_edges_before_the_reset_release_are_dropped():
-    times, levels = benchio.after_reset([2.5e-6, 26e-6, 29e-6], [1.2, 0.0, 1.2])
-    assert list(times) == [26e-6, 29e-6]
+    times, levels = benchio.after_reset([2.5e-6, 51e-6, 54e-6], [1.2, 0.0, 1.2])
+    assert list(times) == [51e-6, 54e-6]
     assert list(levels) == [0.0, 1.2]
     with pytest.raises(RecordError, match="no edge after"):
         benchio.after_reset([2.5e-6, 10e-6], [1.2, 0.0])

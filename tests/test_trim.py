@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from igualperiod.trim import (TrimError, compute_code, confirm, main, measure_iint,
+from igualperiod.trim import (TrimError, compute_code, confirm, iint_from_cs, main, measure_iint,
                               read_periods, trim_scale)
 
 CASES = Path(__file__).parent / "cases"
@@ -168,3 +168,21 @@ def test_module_command():
         [sys.executable, "-m", "igualperiod.trim", str(CASES / "trim_periods.txt")],
         cwd=ROOT, capture_output=True, text=True, check=True)
     assert "code = 23" in result.stdout.splitlines()
+
+
+# I_INT FROM A KNOWN C_S
+
+def test_iint_from_cs_matches_the_full_measurement():
+    c_s, c_o, v_bg, i_int, rest = 10.4e-12, 10.4e-12 / 12, 1.2, 487e-9, 0.61e-6
+    t_off1 = c_o * v_bg / i_int + rest
+    t_off2 = 2 * c_o * v_bg / i_int + rest
+    measured = iint_from_cs(t_off1, t_off2, c_s, v_bg)
+    assert measured.i_int == pytest.approx(i_int, rel=1e-12)
+    assert measured.c_o == pytest.approx(c_o, rel=1e-12)
+
+
+def test_iint_from_cs_refuses_swapped_or_bad_values():
+    with pytest.raises(TrimError, match="must exceed"):
+        iint_from_cs(4.6e-6, 2.6e-6, 10e-12, 1.2)
+    with pytest.raises(TrimError, match="must be positive"):
+        iint_from_cs(2.6e-6, 4.6e-6, float("nan"), 1.2)

@@ -30,6 +30,14 @@ REFP REFN NTCP NTCN ──► selector (TGs, C_s, 2 x C_o) ──► VG ─► i
 
 RESULTS_TABLE
 
+## Status
+
+This is the first cut of the whole circuit on transistors. Every block is a
+schematic with junction areas and estimated wire loads; nothing is drawn yet. What
+stands open, with its reason and best figure, is listed in `signoff/pending`, and
+the design failures met so far are in `doc/notes.md`. The two largest gaps are the
+current source's up/down mismatch and the run time of the whole-circuit decks.
+
 ## Setting up and running
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (d_cosim, ivlng),

@@ -20,7 +20,7 @@ reference is needed.
 | REFP, REFN | VDD | input | Kelvin sense of the reference resistor |
 | NTCP, NTCN | VDD | input | Kelvin sense of the thermistor |
 | OUT | VDDL | output | period-modulated output to the host timer |
-| RSTN | VDDL | input | reset, active low; presets the current source and starts an offset phase |
+| RSTN | VDDL | input | reset, active low; presets the current source and starts an offset phase. It must stay low for at least 40 us after VDD is up, which the preset needs at slow_cold |
 | MODE<1:0> | VDDL | input | 00 and 11 product (N_p = 65,536), 01 short phases (N_p = 32), 10 short phases with the pedestal doubled for the trim |
 | TRIM<4:0> | VDD | input | static trim code of the integration current, from the PMIC's trim register |
 

@@ -88,10 +88,21 @@ from the schematic at tt unless a note says otherwise.
 - **Charge sharing at the start of calibration.** A drain node jumps by 0.45 to 1.2 V
   as its cell changes from delivery to calibration. Closing the hold switch at the
   same moment shares that node's 20 fF with the 5 pF hold capacitor, a few mV, and a
-  1.9 us slot settles only 70 % of it back. The hold switch is now a series pair that
-  closes 6 ns after the path, and the replica holds the IREF line until then. The
-  mismatch fell only from 27,600 to 23,100 ppm on 1.9 us slots, so M1's drain (which
-  has no pre-charge) and the slow settling remain open.
+  1.9 us slot settles only 70 % of it back. The hold switch is now a series pair
+  whose slow half closes 30 ns after the path, the replica holds the IREF line until
+  then, and M1's drain is pre-charged from the NMOS replica in that window. The
+  isrc bench at tt went from 27,600 to 16,800 ppm on 1.9 us slots and from 3,900 to
+  3,400 ppm on 15 us slots. The held current still depends on the slot length
+  (1.9 % higher on short slots), and the cause of that is not found yet; the
+  isrc_mismatch rows stay open.
+
+- **Preset too slow for a short reset.** The hold capacitors of M2 and M3 start at VDD,
+  and only I_ref pulls them down to the replica's gate voltage, about 1 V on 10 pF at
+  0.46 uA. With RSTN released 18 us after VDD, the start-up bench at slow_cold found
+  M2 delivering 18 nA, and the first sub-period lasted until the watchdog. RSTN must
+  now stay low for 40 us after VDD (the benches release it at 50 us). The watchdog's
+  restart pulse (7 us) is still shorter than that, so a restart after a stall can
+  leave the preset incomplete; a stronger preset path is the fix, not built yet.
 
 ## Bias converter
 
