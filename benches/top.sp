@@ -5,7 +5,7 @@ igualperiod top: offset, reference and thermistor phases in MODE 01
 .param mode1=0 mode0=1
 .param code=16
 
-* The run stops once the last phase asked for is complete, with 12 % margin over
+* The run stops once the last phase asked for is complete, with 8 % margin over
 * the packet times seen at tt: 1.4 us of delays, 2 us a pedestal unit and 4 us for
 * the full-scale packet. The current scales as 1/R_t, so the charge parts follow
 * the corner's rppd sheet resistance. The trim asks for fewer phases.
@@ -15,7 +15,7 @@ igualperiod top: offset, reference and thermistor phases in MODE 01
 .param toff={1.4u + tped*kres}
 .param tref={1.4u + (tped + 4u)*kres}
 .param tx={1.4u + (tped + 4u*rth_ratio)*kres}
-.csparam tstop={50u + 32*1.12*(toff + (phases>1)*tref + (phases>2)*tx)}
+.csparam tstop={50u + 32*1.08*(toff + (phases>1)*tref + (phases>2)*tx)}
 .include $ROOT/cells/igualperiod.spice
 .model igp_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 

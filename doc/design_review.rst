@@ -34,6 +34,7 @@ project exercises the case today.
      - serious
      - The current direction follows CMP, RSTN presets every hold capacitor, and
        a watchdog one-shot restarts the loop after about 200 us without an edge.
+       RSTN must stay low for 40 us after VDD for the preset to complete.
      - ``startup`` (row ``startup``) from the ramp at every corner. Its variants 1 to
        6 (VINT at either rail, RSTN before the ramp, RSTN pulses in an up and a down
        sub-period, a forced stall of every copy cell) are in the deck and run by
@@ -104,7 +105,10 @@ project exercises the case today.
      - RESTART goes from the comparator through ls_down to the sequencer, which
        presets every hold capacitor and starts a new offset phase.
      - The circuit path is built (comparator, ls_down, sequencer), and the logic
-       bench checks that a restart presets and starts an offset phase.
+       bench checks that a restart presets and starts an offset phase. The
+       restart pulse (about 7 us) is shorter than the preset needs at slow_cold
+       (up to about 25 us), so a restart can leave the preset incomplete; a
+       stronger preset path is not built yet.
        ``startup`` variant 6 (forced stall) exercises it, through
        ``make startup-cases``, not yet run. The host's discarding of that frame is
        not built yet.

@@ -75,22 +75,23 @@ def write_record(path, times, levels, threshold):
 # START-UP
 
 def settle_time(times, tolerance=0.01, tail=8):
-    """Time of the edge from which every half-period stays within tolerance of the final one.
+    """Time of the edge from which every full period stays within tolerance of the final one.
 
-    The final half-period is the mean of the last `tail` half-periods, so the
-    record must run well past settling.
+    A period spans two half-periods, an up and a down sub-period, so the mismatch
+    between the two directions does not count as unsettled. The final period is the
+    mean of the last `tail` periods, so the record must run well past settling.
     """
     times = np.asarray(times, dtype=float)
-    if times.size < tail + 2:
+    if times.size < tail + 3:
         raise RecordError(f"only {times.size} edges, too few to judge settling")
     if np.any(np.diff(times) <= 0):
         raise RecordError("edge times do not increase")
 
-    halves = np.diff(times)
-    final = halves[-tail:].mean()
-    outside = np.abs(halves / final - 1) > tolerance
+    periods = times[2:] - times[:-2]
+    final = periods[-tail:].mean()
+    outside = np.abs(periods / final - 1) > tolerance
     if outside[-tail:].any():
-        raise RecordError("the last half-periods are not settled, run longer")
+        raise RecordError("the last periods are not settled, run longer")
     if not outside.any():
         return times[0]
     last_bad = np.nonzero(outside)[0][-1]

@@ -92,12 +92,15 @@ def decode(times, n_packets, skip=8, window_s=None, delta_trimmed=None, from_res
     thermistor_start = offset_end + n_packets // 2
 
     # The half-periods on either side of the offset run can each hold one offset
-    # packet when OUT has no edge at the boundary, so they are not averaged.
+    # packet when OUT has no edge at the boundary, so they are not averaged. The
+    # first thermistor half-period holds the packet in which the plate steps from
+    # REFP to NTCN, larger than any other, so neither boundary half-period is held
+    # to its phase's spread.
     offset = half[offset_start:offset_end]
     reference = half[offset_end:thermistor_start]
     thermistor = half[thermistor_start:offset_end + n_packets - 1]
     check_spread(reference[1:], offset_end + 1)
-    check_spread(thermistor, thermistor_start)
+    check_spread(thermistor[1:], thermistor_start + 1)
     check_long_run(short, offset_end, n_packets)
 
     if from_reset:

@@ -13,6 +13,8 @@ from igualperiod import benchio, host, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_DECK = ROOT / "benches" / "top.sp"
+SEQUENCER = ROOT / "build" / "rtl" / "sequencer.vvp"
+SEQUENCER_LINK = "sequencer.vvp"
 TRIM_TEMP = 27.0
 RTH_RATIO = 0.1             # the tester's shortest thermistor phase
 PACKETS = 32
@@ -24,6 +26,9 @@ def deck_text(header, netlist, temp, mode, code, phases):
     """The top deck with the corner's models, the trim's mode, code and temperature,
     run to the end of the given number of phases."""
     body = TOP_DECK.read_text().split("\n", 1)[1]
+    # ngspice lowercases the model line, so the sequencer is reached through a link
+    # with a lowercase name in the run folder, as signoff does for its own decks.
+    body = body.replace("$ROOT/build/rtl/sequencer.vvp", f"./{SEQUENCER_LINK}")
     body = body.replace("$ROOT", str(ROOT))
     mode1, mode0 = {"01": (0, 1), "10": (1, 0)}[mode]
     overrides = (f".temp {temp}\n"
@@ -39,14 +44,21 @@ def deck_text(header, netlist, temp, mode, code, phases):
 def simulate(folder, header, netlist, temp, mode, code, phases):
     """Runs one deck in its own folder and returns its offset and reference packet times."""
     folder.mkdir(parents=True, exist_ok=True)
+    link = folder / SEQUENCER_LINK
+    if not link.exists():
+        link.symlink_to(SEQUENCER)
     (folder / "run.sp").write_text(deck_text(header, netlist, temp, mode, code, phases))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise RuntimeError(f"ngspice failed in {folder}, see run.log")
+    # A sequencer that Icarus could not load leaves every digital output at 0 with
+    # only a warning, so that is a failure too.
     failures = [line for line in (folder / "run.log").read_text().splitlines()
-                if "Error" in line and "measure" not in line and "meas tran" not in line]
+                if ("Error" in line and "measure" not in line and "meas tran" not in line)
+                or "Unable to open input file" in line
+                or "mismatched XSPICE/co-simulator" in line]
     if failures:
         raise RuntimeError(f"ngspice reported errors in {folder}: {failures[0]}")
 

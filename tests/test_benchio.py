@@ -78,6 +78,12 @@ def test_settle_time_sees_a_late_disturbance_in_either_direction():
         assert benchio.settle_time(times) == pytest.approx(times[11], abs=1e-15)
 
 
+def test_up_down_asymmetry_is_not_unsettled():
+    halves = [2.06e-6, 2.0e-6] * 15
+    times = np.concatenate([[3e-6], 3e-6 + np.cumsum(halves)])
+    assert benchio.settle_time(times) == pytest.approx(3e-6)
+
+
 def test_unsettled_or_short_record_fails():
     with pytest.raises(RecordError, match="not settled"):
         benchio.settle_time(np.cumsum(np.linspace(1e-6, 3e-6, 30)))

@@ -301,3 +301,26 @@ def test_record_from_reset_with_missing_edge():
     index = first_edge_after(times, 0.5 * (starts[2] + starts[3]))
     with pytest.raises(RecordError, match="missing or extra edge"):
         decode(np.delete(times, index), N_BENCH, from_reset=True)
+
+
+def test_large_first_thermistor_packet_is_tolerated():
+    # The first thermistor packet steps the plate from REFP to NTCN, so it carries the
+    # reference and the thermistor voltage together; the host skips it.
+    def periods(phase, packet):
+        if phase == 2 and packet == 0:
+            return T_OFF + (T_REF - T_OFF) + (T_X - T_OFF)
+        return (T_OFF, T_REF, T_X)[phase]
+
+    times, _, _ = out_record(periods)
+    check_reading(decode(times, N_BENCH))
+
+
+def test_wide_thermistor_half_period_inside_the_phase_still_fails():
+    def periods(phase, packet):
+        if phase == 2 and packet == 12:
+            return 3 * T_X
+        return (T_OFF, T_REF, T_X)[phase]
+
+    times, _, _ = out_record(periods)
+    with pytest.raises(RecordError, match="missing or extra edge"):
+        decode(times, N_BENCH)

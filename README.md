@@ -28,7 +28,51 @@ REFP REFN NTCP NTCN ──► selector (TGs, C_s, 2 x C_o) ──► VG ─► i
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet). Run A is `make test`
+(pytest, then `signoff run` whole) on a clean clone of this design on 2026-12-21; its
+top figures were decoded from that run's OUT records by the host decoder of this
+commit, which stopped rejecting the boundary half-period that the decoder of the run
+itself rejected, and its start-up figures were judged on full periods by this
+commit's bench script. Run B is `signoff sim signoff/igualperiod.toml trim` at each corner on
+the same day, after the trim bench's sequencer path was mended. Model rows are not
+built. Pending rows are those of `signoff/pending`.
+
+| row | limit | figure | corners | source | run | state |
+|---|---|---|---|---|---|---|
+| function_tt: ratio error at 110 mV | 1 % FS | 0.030 % | tt | schematic | A | met |
+| function: the same, every corner | 1 % FS | 0.030 % tt, 0.031 % fast_hot; slow_cold stops with a time step too small at 644 us (0.021 % from the record up to there) | all | schematic | A | pending |
+| ratio_error at 20, 110, 200 mV | 0.1 % FS | 0.0006 / 0.030 / 0.080 % tt, 0.003 / 0.031 / 0.085 % fast_hot, 0.008 % slow_cold at 20 mV; slow_cold at 110 and 200 mV stop with a time step too small (644 and 147 us) | all | schematic | A | pending |
+| ratio_error_stretch | 0.025 % FS | 0.085 % worst | all | schematic | A | stretch, missed |
+| resolution | 5 uV rms | not built | | model | | pending |
+| ota_noise_10k | 30 nV/rtHz | 21.1 tt, 16.7 slow_cold, 26.5 fast_hot | all | schematic | A | met |
+| ota_noise_10 | 300 nV/rtHz | 191 tt, 163 slow_cold, 226 fast_hot | all | schematic | A | met |
+| isrc_mismatch | 500 ppm | 16,800 tt, 16,900 slow_cold, 20,900 fast_hot (1.9 us slots); 1,800 to 3,800 on 15 us slots | all | schematic | A | pending |
+| isrc_mismatch_mc | 500 ppm | 15,600 to 18,000 over 30 samples | tt | schematic | A | pending |
+| iint_trim | 5 % | 0.16 % tt (code 16), 0.84 % slow_cold (code 7), 0.90 % fast_hot (code 27); confirmation at 27 C within 0.55 % | all | schematic | B | met |
+| pm_integrator | 55 degree | 74.7 tt, 74.7 slow_cold, 74.2 fast_hot | all | schematic | A | met |
+| pm_bias | 55 degree | 86.0 tt, 86.4 slow_cold, 85.5 fast_hot (worst of codes 0 and 31) | all | schematic | A | met |
+| supply_current | 100 uA | 77.3 uA | tt | schematic | A | met |
+| startup | 1000 us | 54.7 us tt, 65.4 slow_cold, 60.2 fast_hot, from the start of the supply ramp with RSTN released at 50 us | all | schematic | A | met |
+| model_agreement | 200 ppm FS | not built | | model | | pending |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL in Icarus | A | met |
+| flow rows | | not built | | | | pending |
+| one_edge_per_step (project) | exactly 1 | 1 at tt and fast_hot (also at 20 and 200 mV); slow_cold stops as above | all | schematic | A | pending |
+| blanking_window (project) | 0.8 to 1.8 us | 0.897 tt, 0.894 slow_cold, 0.882 fast_hot | all | schematic | A | met |
+| long_kick (project) | 0 false edges | 0 | all | schematic | A | met |
+| hold_switch_first (project) | 3 ns | 4.6 tt, 5.4 slow_cold, 3.8 fast_hot | all | schematic | A | met |
+
+Supply current at tt from the top run: 77.3 uA on VDD with the 50 uA excitation
+(converter 7.0, integrator about 12.3, comparator 4.1, current source 3.2 uA in their
+own benches), and under 1 uA on VDDL.
+
+Run time, as measured in run A: one top run at tt (rth_ratio 0.55, 638 us of
+circuit time) took about 40 minutes of CPU, against the plan's 5. Run A itself took
+86 minutes on 8 cores up to its last top run, with the trim bench failing at once
+(the path fault that run B mended). With the trim's three corners added (40 to 56
+minutes each in run B), we expect the whole CI to take 100 to 110 minutes, against
+an aim of 30 and a limit of 120. After run A, the start-up deck stops at 160 us and
+the top deck's stop margin is 8 % instead of 12 %, which shortens the runs without
+touching the phases they measure.
 
 ## Status
 

@@ -43,9 +43,11 @@ The reference is valid when T_ref - T_off lies within 0.8 to 1.25 of its trimmed
 value. Below that window with a long T_x means an open thermistor, above it an open
 reference, and a valid reference with M near 0 a shorted thermistor.
 
-A watchdog in the comparator restarts the loop after about 200 us without an edge.
-The restart presets the hold capacitors and starts a new offset phase, so the host
-must discard the frame in which it occurs.
+A watchdog in the comparator restarts the loop after about 200 us without an edge
+(162 to 205 us over the corners, comparator bench). The restart presets the hold
+capacitors for about 7 us and starts a new offset phase, so the host must discard
+the frame in which it occurs. At power-up RSTN must stay low for at least 40 us
+after VDD, which the preset of the hold capacitors needs at slow_cold.
 
 ## Trim
 
@@ -60,4 +62,10 @@ then the code from R_t = R0 * (0.84 + 0.01 * code) and a confirmation run
 
 ## Results
 
-RESULTS_TABLE
+The figures of every specification row, with the corner, the source and the run
+that made them, are in the results table of the README. In short, from the
+schematic: the three-signal ratio error is within 0.085 % of full scale wherever the
+whole-circuit run finishes (tt and fast_hot at 20, 110 and 200 mV, slow_cold at
+20 mV), the supply current is 77.3 uA at tt with the excitation, and the loop starts
+within 66 us of the supply ramp at every corner. The current source's up/down
+mismatch (about 1.7 % on short slots) is the largest open item.

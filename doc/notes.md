@@ -74,6 +74,34 @@ from the schematic at tt unless a note says otherwise.
 - **TRIM shifters.** TRIM<4:0> are static bits for the 3.3 V bias converter, so they
   are specified as VDD-domain inputs and their five shifters were removed.
 
+- **Two slow_cold runs still stop.** In the whole sign-off run, the top deck at
+  slow_cold stopped with a time step too small at 644 us (rth_ratio 0.55, after the
+  three phases it needs) and at 147 us (rth_ratio 1.0). Every other corner and ratio
+  finished. The cause is not found yet, so those rows stay open.
+- **Sign-off run time.** A top run at tt takes about 40 minutes of CPU, and the whole
+  sign-off run about 100 minutes on 8 cores. signoff ran the ten top decks first, and
+  the trim, which runs three pairs of whole-circuit decks one after the other, would
+  only have started after them, so the trim and start-up benches now come first in
+  the configuration. The start-up deck stops at 160 us and the top deck's stop
+  margin is 8 %. Speeding up the whole-circuit decks (fewer logic transitions per
+  edge, fewer devices) is open.
+
+## Host code and bench scripts
+
+- **Boundary half-period taken for a missing edge.** The first thermistor packet
+  steps the plate from REFP to NTCN, so it carries the reference and thermistor
+  voltages together, and the decoder's 25 % spread test rejected every transistor
+  record there. The test now leaves out the boundary half-period, which the host
+  never averages, in the thermistor phase as it already did in the reference phase.
+- **Start-up judged on half-periods.** The up and down sub-periods differ by the
+  current source's mismatch (about 2 % at fast_hot), so single half-periods never
+  settled within 1 %. The settling time now compares full periods.
+- **Sequencer path lowercased.** ngspice lowercases the model line, so the trim
+  bench's absolute path to the compiled sequencer failed in a folder with capitals,
+  and d_cosim left every digital output at 0 with only a warning. The trim bench now
+  links the sequencer into each run folder under a lowercase name, as signoff does,
+  and fails on that warning.
+
 ## Current source
 
 - **First design would not simulate.** A cell with three switched cascodes per copy
