@@ -1,11 +1,9 @@
 Integrator OTA input noise with the summing-node loads
 .include cells/integrator_ota.spice
+.include cells/vi_converter.spice
 
-* SUPPLY AND BIAS
+* SUPPLY
 vdd vdd 0 {vdd}
-ibias ibias 0 dc 2u
-rbias ibias 0 50meg
-xcbias ibias 0 cparasitic c=100f
 
 * REFERENCE
 * The reference source resistance and the selector switches are noiseless here, because their noise
@@ -13,6 +11,18 @@ xcbias ibias 0 cparasitic c=100f
 vbg bg 0 dc 1.2 ac 1
 rbg bg inp 2k noisy=0
 xcbg inp 0 cparasitic c=0.5p
+
+* BIAS
+* IBIAS comes from the converter's own mirror at the mid trim code, so its noise reaches
+* the OTA as in the macro. The excitation runs into the string at rth_ratio 0.55, and
+* the other outputs into diode loads like the blocks they feed.
+xvi inp vdd 0 0 0 0 exc iref ibias ibcmp ibisrc vdd 0 vi_converter
+rref exc mid 4k noisy=0
+rth mid 0 2.2k noisy=0
+xlref iref iref vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlcmp ibcmp ibcmp vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlsrc ibisrc ibisrc vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcbias ibias 0 cparasitic c=100f
 
 * SUMMING NODE
 xcs vg bs cap_cmim w=81.6u l=81.6u

@@ -20,7 +20,7 @@ module sequencer_tb;
   bit          running;
 
   function automatic int unsigned packets(input logic [1:0] m);
-    return (m == 2'b01 || m == 2'b10) ? 32 : 65536;
+    return (m == 2'b01 || m == 2'b10) ? 16 : 65536;
   endfunction
 
   function automatic int unsigned model_phase();
@@ -135,7 +135,7 @@ module sequencer_tb;
     reset_seen = 1'b0;
     rises = 0;
     mode = 2'b01;
-    cycles_per_phase = 16;
+    cycles_per_phase = packets(2'b01) / 2;
     cmp = 1'b0;
     restart = 1'b0;
     rstn = 1'b1;

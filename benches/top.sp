@@ -15,7 +15,7 @@ igualperiod top: offset, reference and thermistor phases in MODE 01
 .param toff={1.4u + tped*kres}
 .param tref={1.4u + (tped + 4u)*kres}
 .param tx={1.4u + (tped + 4u*rth_ratio)*kres}
-.csparam tstop={50u + 32*1.08*(toff + (phases>1)*tref + (phases>2)*tx)}
+.csparam tstop={50u + 16*1.08*(toff + (phases>1)*tref + (phases>2)*tx)}
 .include $ROOT/cells/igualperiod.spice
 .model igp_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
@@ -104,18 +104,17 @@ end
 let nedges = k - 1
 echo "out_edges = $&nedges"
 
-* COMPARATOR EDGES PER SELECTOR STEP
-* Pedestal unit A steps at every selector transition in every phase. The count
-* stops 5 us before the end, so no edge is cut off from its step.
+* COMPARATOR AND SELECTOR EDGES
+* Pedestal unit A steps at every selector transition in every phase. Both edge
+* lists go to files, and the post script counts the comparator edges of each step.
+* The lists stop 5 us before the end, so no edge is cut off from its step.
 let tcount = tstop - 5u
-let ncmp = 0
-let nraw = 0
-let nstep = 0
+shell rm -f cmp_edges.txt raw_edges.txt step_edges.txt
 let k = 1
 while k <= 400
   meas tran tc when v(xdut.cmph)=$&vhh cross=$&k from=55u to=$&tcount
   if tc > 0
-    let ncmp = k
+    print tc >> cmp_edges.txt
   else
     break
   end
@@ -126,7 +125,7 @@ let k = 1
 while k <= 2000
   meas tran tr when v(xdut.xcmp.raw)=$&vhh cross=$&k from=55u to=$&tcount
   if tr > 0
-    let nraw = k
+    print tr >> raw_edges.txt
   else
     break
   end
@@ -137,17 +136,13 @@ let k = 1
 while k <= 400
   meas tran ts when v(xdut.xsel.bpa)=0.6 cross=$&k from=55u to=$&tcount
   if ts > 0
-    let nstep = k
+    print ts >> step_edges.txt
   else
     break
   end
   let ts = 0
   let k = k + 1
 end
-let edges_per_step = ncmp/nstep
-let raw_per_step = nraw/nstep
-echo "cmp_edges_per_step = $&edges_per_step"
-echo "raw_edges_per_step = $&raw_per_step"
 
 * SUPPLY CURRENT
 * Averaged from the release of RSTN to the end, whole packets in every phase.

@@ -1,5 +1,3 @@
-"""Readers and figures for what the ngspice benches write into their run folders."""
-
 import math
 import re
 from pathlib import Path
@@ -56,6 +54,32 @@ def read_edge_dump(path):
     if not times:
         raise RecordError(f"{path}: no edges")
     return np.array(times), np.array(levels)
+
+
+def read_times(path, name):
+    """Times from `print NAME >> file` lines, in the order written."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no edge list")
+
+    times = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = PRINT_LINE.match(line)
+        if not match or match.group(1) != name:
+            raise RecordError(f"{path}:{number}: not a '{name} = value' line: {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise RecordError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{path}:{number}: {match.group(2)!r} is not finite")
+        times.append(value)
+
+    if not times:
+        raise RecordError(f"{path}: no edges")
+    return np.array(times)
 
 
 def after_reset(times, levels, release=RESET_RELEASE_S):

@@ -1,5 +1,3 @@
-"""Production trim on the transistors: measure at 27 C, set the code, confirm, then measure at the corner."""
-
 import os
 import re
 import subprocess
@@ -13,11 +11,12 @@ from igualperiod import benchio, host, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_DECK = ROOT / "benches" / "top.sp"
+ISRC_DECK = ROOT / "benches" / "isrc.sp"
 SEQUENCER = ROOT / "build" / "rtl" / "sequencer.vvp"
 SEQUENCER_LINK = "sequencer.vvp"
 TRIM_TEMP = 27.0
 RTH_RATIO = 0.1             # the tester's shortest thermistor phase
-PACKETS = 32
+PACKETS = 16
 
 
 # DECKS
@@ -41,13 +40,22 @@ def deck_text(header, netlist, temp, mode, code, phases):
             f".include {header}\n.include {netlist}\n{body}")
 
 
-def simulate(folder, header, netlist, temp, mode, code, phases):
-    """Runs one deck in its own folder and returns its offset and reference packet times."""
+def isrc_deck_text(header, netlist, temp, code):
+    """The current source's own deck at the corner's models, a trim code and a temperature."""
+    body = ISRC_DECK.read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
+    overrides = f".temp {temp}\n.param code={code}\n"
+    body = re.sub(r"(?m)^\.end\s*$", overrides + ".end", body)
+    return (f"igualperiod trim check: I_int at code {code}, {temp} C\n"
+            f".include {header}\n.include {netlist}\n{body}")
+
+
+def run_deck(folder, text):
+    """Runs one deck in its own folder and returns its log."""
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / SEQUENCER_LINK
     if not link.exists():
         link.symlink_to(SEQUENCER)
-    (folder / "run.sp").write_text(deck_text(header, netlist, temp, mode, code, phases))
+    (folder / "run.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
@@ -55,13 +63,19 @@ def simulate(folder, header, netlist, temp, mode, code, phases):
         raise RuntimeError(f"ngspice failed in {folder}, see run.log")
     # A sequencer that Icarus could not load leaves every digital output at 0 with
     # only a warning, so that is a failure too.
-    failures = [line for line in (folder / "run.log").read_text().splitlines()
+    text = (folder / "run.log").read_text()
+    failures = [line for line in text.splitlines()
                 if ("Error" in line and "measure" not in line and "meas tran" not in line)
                 or "Unable to open input file" in line
                 or "mismatched XSPICE/co-simulator" in line]
     if failures:
         raise RuntimeError(f"ngspice reported errors in {folder}: {failures[0]}")
+    return text
 
+
+def simulate(folder, header, netlist, temp, mode, code, phases):
+    """Offset and reference packet times of one whole-circuit run."""
+    run_deck(folder, deck_text(header, netlist, temp, mode, code, phases))
     times, levels = benchio.after_reset(*benchio.read_edge_dump(folder / "out_edges.txt"))
     vlogic = float(os.environ["SIGNOFF_VLOGIC"])
     benchio.write_record(folder / "out_record.txt", times, levels, 0.5 * vlogic)
@@ -69,29 +83,69 @@ def simulate(folder, header, netlist, temp, mode, code, phases):
     return packet_times(record.times, PACKETS, with_reference=(phases > 1))
 
 
+def direct_iint(folder, header, netlist, temp, code):
+    """I_int as the current source delivers it into the summing node, from its own deck."""
+    log = run_deck(folder, isrc_deck_text(header, netlist, temp, code))
+    return printed_value(log, "iint_na", folder) * 1e-9
+
+
+def printed_value(log, name, where):
+    """The one value that a deck printed under a name."""
+    values = [match.group(2) for match in map(benchio.PRINT_LINE.match, log.splitlines())
+              if match and match.group(1) == name]
+    if len(values) != 1:
+        raise RuntimeError(f"{where}: {len(values)} values of {name}, one expected")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise RuntimeError(f"{where}: {name} = {values[0]!r} is not a number") from None
+    if not (np.isfinite(value) and value > 0):
+        raise RuntimeError(f"{where}: {name} = {values[0]!r} must be positive")
+    return value
+
+
 def packet_times(times, n_packets, skip=8, with_reference=True):
     """Mean offset and reference packet times of a record that starts at the reset.
 
     The offset phase holds one packet a half-period of OUT and the reference phase
     two. The half-period at the boundary can hold an odd packet, so neither phase
-    averages the half-periods next to it.
+    averages the half-periods next to it. Counts and spreads are held to the host
+    decoder's rules, so a missing or extra edge fails.
     """
-    half = np.diff(times)
+    half = host.half_periods(times)
     if half.size < n_packets // 2:
         raise host.RecordError(f"only {half.size} half-periods, too few for one offset phase")
-    long = half > host.SHORT_LIMIT * np.percentile(half[:n_packets // 2], 10)
-    first_long = int(np.argmax(long)) if long.any() else half.size
-    if first_long < n_packets // 2:
-        raise host.RecordError(f"the offset phase ends after {first_long} half-periods")
+    short = half < host.SHORT_LIMIT * np.median(half[:n_packets // 2])
+    if not short[0]:
+        raise host.RecordError("the record does not open with the offset phase")
 
-    t_off = half[skip:first_long - 1].mean()
+    offset_end = host.run_end(short, 0)
+    if offset_end == half.size:
+        raise host.RecordError("the record ends inside the offset phase")
+    if not n_packets - 2 <= offset_end <= n_packets:
+        raise host.RecordError(
+            f"the offset phase ends after {offset_end} half-periods, {n_packets - 2} to "
+            f"{n_packets} expected: missing or extra edge")
+    offset = half[skip:offset_end - 1]
+    host.check_spread(offset, skip)
+    t_off = offset.mean()
     if not with_reference:
         return t_off, None
-    reference = half[first_long + 1:first_long + n_packets // 2 - 1]
-    if reference.size < n_packets // 4:
-        raise host.RecordError(f"only {reference.size} reference half-periods")
-    t_ref = reference[skip // 2:].mean() / 2
-    return t_off, t_ref
+
+    # The reference run opens with the boundary half-period and may close with the
+    # next one, which holds the first packet of the following offset phase.
+    reference_end = host.run_end(short, offset_end)
+    count = reference_end - offset_end
+    if not n_packets // 2 - 1 <= count <= n_packets // 2 + 1:
+        raise host.RecordError(
+            f"the reference phase holds {count} half-periods, {n_packets // 2} expected: "
+            f"missing or extra edge")
+    reference = half[offset_end + 1:offset_end + n_packets // 2 - 1]
+    host.check_spread(reference, offset_end + 1)
+    averaged = reference[skip // 2:]
+    if averaged.size == 0:
+        raise host.RecordError("the reference phase holds no packet after the skip")
+    return t_off, averaged.mean() / 2
 
 
 def measure(base, label, header, netlist, temp, code, c_s=None):
@@ -120,23 +174,27 @@ def main():
     base = Path(os.environ["SIGNOFF_DIR"])
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
 
+    # TRIM AT 27 C
     untrimmed = measure(base, "trim_27c", header, netlist, TRIM_TEMP, trim.CODE_NOMINAL)
     code = trim.compute_code(untrimmed.i_int)
+    if code.clamped:
+        raise trim.TrimError(f"code {code.ideal:.1f} is outside the trim range, "
+                             f"clamped to {code.code}")
     confirmed = measure(base, "confirm_27c", header, netlist, TRIM_TEMP, code.code,
                         untrimmed.c_s)
-    if corner_temp == TRIM_TEMP:
-        at_corner = confirmed
-    else:
-        at_corner = measure(base, "corner", header, netlist, corner_temp, code.code,
-                            untrimmed.c_s)
+
+    # I_INT AT THE CORNER
+    # The trim takes C_s from the reference phase assuming I_int = I_exc/100, so it
+    # cannot see a gain error of the copy cells. The final figure is therefore the
+    # current that the source delivers, measured at the trimmed code.
+    at_corner = direct_iint(base / "direct_corner", header, netlist, corner_temp, code.code)
 
     print(f"code = {code.code}")
-    print(f"code_clamped = {int(code.clamped)}")
     print(f"iint_untrimmed_na = {untrimmed.i_int * 1e9:.4f}")
     print(f"cs_pf = {untrimmed.c_s * 1e12:.4f}")
     print(f"iint_confirm_error_pct = {abs(trim.error_pct(confirmed.i_int)):.4f}")
-    print(f"iint_na = {at_corner.i_int * 1e9:.4f}")
-    print(f"iint_error_pct = {abs(trim.error_pct(at_corner.i_int)):.4f}")
+    print(f"iint_na = {at_corner * 1e9:.4f}")
+    print(f"iint_error_pct = {abs(trim.error_pct(at_corner)):.4f}")
     return 0
 
 

@@ -39,9 +39,10 @@ module sequencer (
 
   assign run_n = rstn & ~restart;
 
-  // Short phases hold 32 packets, the product 65,536.
+  // Short phases hold 16 packets, the product 65,536. Sixteen packets are four
+  // turns of the copy-cell pattern, so the host's skip of 8 leaves two whole turns.
   always_comb begin
-    if (mode == 2'b01 || mode == 2'b10) last_cycle = 15'd15;
+    if (mode == 2'b01 || mode == 2'b10) last_cycle = 15'd7;
     else                                 last_cycle = 15'h7fff;
   end
 

@@ -33,4 +33,10 @@ module sequencer_cosim (
     .out     (outs[0])
   );
 
+  // PROGRESS
+  // A whole-circuit run takes minutes, so each phase start is reported in the run's log.
+  always @(core.phase or core.run_n)
+    if (core.run_n)
+      $display("sequencer: phase %0d from %0.1f us", core.phase, $realtime / 1000.0);
+
 endmodule

@@ -109,32 +109,90 @@ def test_missing_deck_fails(tmp_path):
 
 # TRIM PACKET TIMES
 
-def reset_record(t_off, t_ref, n_packets=32, start=30e-6):
-    """OUT from the reset: one packet a half-period in the offset phase, two after."""
-    halves = [t_off] * (n_packets - 1) + [t_off + t_ref] + [2 * t_ref] * (n_packets // 2 - 1)
+def reset_record(t_off, t_ref, n_packets=16, start=30e-6, next_offset=3):
+    """OUT from the reset: one packet a half-period in the offset phase, two after,
+    and the first packets of the next offset phase, as the deck's stop margin leaves."""
+    halves = ([t_off] * (n_packets - 1) + [t_off + t_ref] + [2 * t_ref] * (n_packets // 2 - 1)
+              + [t_ref + t_off] + [t_off] * next_offset)
     return np.concatenate([[start], start + np.cumsum(halves)])
 
 
 def test_packet_times_from_reset():
-    t_off, t_ref = trimbench.packet_times(reset_record(2.6e-6, 6.6e-6), 32)
+    t_off, t_ref = trimbench.packet_times(reset_record(2.6e-6, 6.6e-6), 16)
     assert t_off == pytest.approx(2.6e-6, rel=1e-12)
     assert t_ref == pytest.approx(6.6e-6, rel=1e-12)
 
 
 def test_packet_times_keep_their_order():
-    short, long = trimbench.packet_times(reset_record(4.6e-6, 8.6e-6), 32)
-    assert short < long
-    t_off, t_ref = trimbench.packet_times(reset_record(2.0e-6, 9.0e-6), 32)
+    short, long = trimbench.packet_times(reset_record(4.6e-6, 8.6e-6), 16)
+    assert (short, long) == pytest.approx((4.6e-6, 8.6e-6), rel=1e-12)
+    t_off, t_ref = trimbench.packet_times(reset_record(2.0e-6, 9.0e-6), 16)
     assert (t_off, t_ref) == pytest.approx((2.0e-6, 9.0e-6), rel=1e-12)
 
 
+def test_disturbed_first_packets_are_skipped():
+    times = reset_record(2.6e-6, 6.6e-6)
+    halves = np.diff(times)
+    halves[:8] *= 1.1
+    times = np.concatenate([[times[0]], times[0] + np.cumsum(halves)])
+    t_off, _ = trimbench.packet_times(times, 16)
+    assert t_off == pytest.approx(2.6e-6, rel=1e-12)
+
+
 def test_offset_only_record():
-    times = reset_record(4.6e-6, 8.6e-6)[:36]
-    t_off, t_ref = trimbench.packet_times(times, 32, with_reference=False)
+    times = reset_record(4.6e-6, 8.6e-6)[:19]
+    t_off, t_ref = trimbench.packet_times(times, 16, with_reference=False)
     assert t_off == pytest.approx(4.6e-6, rel=1e-12)
     assert t_ref is None
 
 
 def test_short_offset_phase_fails():
-    with pytest.raises(RecordError, match="offset phase ends"):
-        trimbench.packet_times(reset_record(2.6e-6, 6.6e-6, n_packets=16), 32)
+    with pytest.raises(RecordError, match="offset phase ends after"):
+        trimbench.packet_times(reset_record(2.6e-6, 6.6e-6, n_packets=8), 16)
+
+
+@pytest.mark.parametrize("edge", [5, 12, 19, 22])
+def test_missing_edge_fails(edge):
+    # One edge removed inside the offset phase (5, 12) or the reference phase (19, 22).
+    times = np.delete(reset_record(2.6e-6, 6.6e-6), edge)
+    with pytest.raises(RecordError, match="missing or extra edge"):
+        trimbench.packet_times(times, 16)
+
+
+@pytest.mark.parametrize("edge", [10, 20])
+def test_extra_edge_fails(edge):
+    times = reset_record(2.6e-6, 6.6e-6)
+    extra = 0.5 * (times[edge] + times[edge + 1])
+    with pytest.raises(RecordError, match="missing or extra edge"):
+        trimbench.packet_times(np.insert(times, edge + 1, extra), 16)
+
+
+def test_record_ending_in_the_offset_phase_fails():
+    with pytest.raises(RecordError, match="ends inside the offset phase"):
+        trimbench.packet_times(reset_record(2.6e-6, 6.6e-6)[:14], 16, with_reference=False)
+
+
+# EDGE LISTS
+
+def test_edge_list_reads_its_own_name(tmp_path):
+    path = tmp_path / "cmp_edges.txt"
+    path.write_text("tc = 5.6e-05\ntc = 5.9e-05\n")
+    assert benchio.read_times(path, "tc") == pytest.approx([5.6e-5, 5.9e-5], abs=1e-18)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ts = 5.6e-05\n", "not a 'tc = value' line"),
+    ("tc = nan\n", "not finite"),
+    ("tc = fast\n", "not a number"),
+    ("", "no edges"),
+])
+def test_garbled_edge_list_fails(tmp_path, text, message):
+    path = tmp_path / "cmp_edges.txt"
+    path.write_text(text)
+    with pytest.raises(RecordError, match=message):
+        benchio.read_times(path, "tc")
+
+
+def test_missing_edge_list_fails(tmp_path):
+    with pytest.raises(RecordError, match="no edge list"):
+        benchio.read_times(tmp_path / "cmp_edges.txt", "tc")

@@ -85,7 +85,7 @@ def test_rotated_phase_order(first_phase, offset_index):
     assert reading.offset_edge == first_edge_after(times, starts[offset_index])
 
 
-@pytest.mark.parametrize("n_packets, toggle", [(32, 1), (32, 0), (30, 1), (30, 0)])
+@pytest.mark.parametrize("n_packets, toggle", [(32, 1), (32, 0), (30, 1), (30, 0), (16, 1), (16, 0)])
 def test_boundaries_with_and_without_edges(n_packets, toggle):
     # An odd count of cycles a phase moves the odd half-period from one offset
     # boundary to the other, from cycle to cycle.
@@ -100,7 +100,7 @@ def test_boundaries_with_and_without_edges(n_packets, toggle):
     assert reading.thermistor_edge == first_edge_after(times, starts[5])
 
 
-@pytest.mark.parametrize("n_packets, toggle", [(32, 1), (32, 0), (30, 1), (30, 0)])
+@pytest.mark.parametrize("n_packets, toggle", [(32, 1), (32, 0), (30, 1), (30, 0), (16, 1), (16, 0)])
 def test_disturbed_packets_are_skipped(n_packets, toggle):
     def periods(phase, packet):
         scale = 1.2 if packet < 8 else 1.0

@@ -16,7 +16,7 @@ from the schematic at tt unless a note says otherwise.
   failed the same way in the comparator bench. The first stage now has no
   hysteresis (cross-coupled loads at 0.5, gain only), and chatter at a crossing is
   held off by the blanking window and the re-arm rule. The plan's 10 mV window is
-  therefore not met; it only adds C_int*V_hys to every packet, which cancels in M.
+  therefore not met. It only adds C_int*V_hys to every packet, which cancels in M.
 - **Time step too small at the first edge.** The arming latch's set and clear paths
   briefly fight, and the inner nodes of the stacked devices float, so ngspice stopped
   at the first accepted edge. Each logic node now carries its wire load, and every
@@ -49,7 +49,7 @@ from the schematic at tt unless a note says otherwise.
   its current. The d_cosim wrapper now reads an unknown input as 0. A single bridge
   threshold was tried first and made a slowly ramping input chatter at power-up.
 - **Sequencer silently absent.** A copy of a run folder without signoff's link to the
-  compiled sequencer ran with every d_cosim output at 0; ngspice printed only
+  compiled sequencer ran with every d_cosim output at 0, and ngspice printed only
   "Unable to open input file". Debug copies now keep the link.
 
 ## Whole circuit
@@ -60,7 +60,7 @@ from the schematic at tt unless a note says otherwise.
   after it (2 to 7 us).
 - **Time step too small at comparator edges.** Every whole-circuit run stopped at a
   comparator edge, in the first stage's latched load (see the comparator notes). Gear,
-  looser tolerances and rshunt did not help; the latch is gone, its nodes carry 10 fF
+  looser tolerances and rshunt did not help. The latch is gone, its nodes carry 10 fF
   of wire, and the decks run trapezoidal integration with `trtol=1`.
 - **Reference kicked by the pedestal.** Each pedestal unit takes about 1 pC from VBG
   at every edge, through the reference's 2 kohm. The VBG bus carries 5 pF on chip.
@@ -121,8 +121,8 @@ from the schematic at tt unless a note says otherwise.
   then, and M1's drain is pre-charged from the NMOS replica in that window. The
   isrc bench at tt went from 27,600 to 16,800 ppm on 1.9 us slots and from 3,900 to
   3,400 ppm on 15 us slots. The held current still depends on the slot length
-  (1.9 % higher on short slots), and the cause of that is not found yet; the
-  isrc_mismatch rows stay open.
+  (1.9 % higher on short slots), and the cause of that was not found in this cut,
+  so the isrc_mismatch rows stayed open.
 
 - **Preset too slow for a short reset.** The hold capacitors of M2 and M3 start at VDD,
   and only I_ref pulls them down to the replica's gate voltage, about 1 V on 10 pF at
@@ -130,7 +130,7 @@ from the schematic at tt unless a note says otherwise.
   M2 delivering 18 nA, and the first sub-period lasted until the watchdog. RSTN must
   now stay low for 40 us after VDD (the benches release it at 50 us). The watchdog's
   restart pulse (7 us) is still shorter than that, so a restart after a stall can
-  leave the preset incomplete; a stronger preset path is the fix, not built yet.
+  leave the preset incomplete. A stronger preset path is the fix.
 
 ## Bias converter
 
