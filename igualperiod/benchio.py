@@ -16,38 +16,21 @@ RESET_RELEASE_S = 50e-6
 
 def read_edge_dump(path):
     """Edge times and levels from `print te lv >> file` lines, as a host record."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no edge dump")
-
     times, levels = [], []
     pending = None
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = PRINT_LINE.match(line)
-        if not match:
-            raise RecordError(f"{path}:{number}: not a 'name = value' line: {line!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise RecordError(f"{path}:{number}: {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}:{number}: {text!r} is not finite")
-
+    for where, name, value in printed_values(path, "no edge dump"):
         if name == "te":
             if pending is not None:
-                raise RecordError(f"{path}:{number}: edge time without its level")
+                raise RecordError(f"{where}: edge time without its level")
             pending = value
         elif name == "lv":
             if pending is None:
-                raise RecordError(f"{path}:{number}: level without an edge time")
+                raise RecordError(f"{where}: level without an edge time")
             times.append(pending)
             levels.append(value)
             pending = None
         else:
-            raise RecordError(f"{path}:{number}: unexpected name {name!r}")
+            raise RecordError(f"{where}: unexpected name {name!r}")
 
     if pending is not None:
         raise RecordError(f"{path}: last edge time has no level")
@@ -58,28 +41,37 @@ def read_edge_dump(path):
 
 def read_times(path, name):
     """Times from `print NAME >> file` lines, in the order written."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no edge list")
-
     times = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = PRINT_LINE.match(line)
-        if not match or match.group(1) != name:
-            raise RecordError(f"{path}:{number}: not a '{name} = value' line: {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise RecordError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}:{number}: {match.group(2)!r} is not finite")
+    for where, found, value in printed_values(path, "no edge list"):
+        if found != name:
+            raise RecordError(f"{where}: not a '{name} = value' line")
         times.append(value)
-
     if not times:
         raise RecordError(f"{path}: no edges")
     return np.array(times)
+
+
+def printed_values(path, absent):
+    """Place, name and finite value of every `name = number` line of a file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: {absent}")
+
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        where = f"{path}:{number}"
+        match = PRINT_LINE.match(line)
+        if not match:
+            raise RecordError(f"{where}: not a 'name = value' line: {line!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise RecordError(f"{where}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{where}: {text!r} is not finite")
+        yield where, name, value
 
 
 def after_reset(times, levels, release=RESET_RELEASE_S):
