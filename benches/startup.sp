@@ -68,12 +68,15 @@ RT0 t0s trim0 1k
 * FORCED STALL
 * Variant 6 empties the three hold capacitors for 2 us at 60 us, as a supply
 * disturbance could. Neither current direction can then end the sub-period, so
-* only the watchdog can restart the loop.
-VSTN stn 0 PWL(0 0 60u 0 60.01u {(variant==6)*vdd} 62u {(variant==6)*vdd} 62.01u 0)
-VSTP stp 0 PWL(0 0 2u 0 7u {vdd} 60u {vdd} 60.01u {vdd-(variant==6)*vdd} 62u {vdd-(variant==6)*vdd} 62.01u {vdd})
+* only the watchdog can restart the loop. The other variants leave the hold nodes
+* untouched.
+.if (variant == 6)
+VSTN stn 0 PWL(0 0 60u 0 60.01u {vdd} 62u {vdd} 62.01u 0)
+VSTP stp 0 PWL(0 0 2u 0 7u {vdd} 60u {vdd} 60.01u 0 62u 0 62.01u {vdd})
 XST1 xdut.xsrc.g1 stn 0 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XST2 xdut.xsrc.g2 stp vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XST3 xdut.xsrc.g3 stp vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.endif
 
 COUT out 0 5p
 
@@ -81,9 +84,10 @@ XDUT vdd 0 vddl vbg exc refp refn ntcp ntcn out rstn trim4 trim3 trim2 trim1 tri
 + mode1 mode0 igualperiod
 
 .ic v(xdut.vint)={(variant==1)*vdd}
-* Trapezoidal integration with a tight truncation tolerance, as the comparator needs,
-* and KLU, which ran the whole circuit 13 % faster than the default solver.
-.option method=trap reltol=1e-4 trtol=1 klu
+* Second-order gear with KLU. Trapezoidal integration stopped with a time step too
+* small at slow_cold, 30 to 60 ns before a comparator edge, while gear ran through
+* at a cost of about 27 % more CPU and moved M by about 1e-5.
+.option method=gear maxord=2 reltol=1e-4 klu
 .control
 save v(out) v(vddl) v(xdut.cmph)
 tran 20n $&tstop 0 100n uic

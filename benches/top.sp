@@ -74,9 +74,10 @@ COUT out 0 5p
 XDUT vdd 0 vddl vbg exc refp refn ntcp ntcn out rstn trim4 trim3 trim2 trim1 trim0
 + mode1 mode0 igualperiod
 
-* Trapezoidal integration with a tight truncation tolerance, as the comparator needs,
-* and KLU, which ran the whole circuit 13 % faster than the default solver.
-.option method=trap reltol=1e-4 trtol=1 klu
+* Second-order gear with KLU. Trapezoidal integration stopped with a time step too
+* small at slow_cold, 30 to 60 ns before a comparator edge, while gear ran through
+* at a cost of about 27 % more CPU and moved M by about 1e-5.
+.option method=gear maxord=2 reltol=1e-4 klu
 .control
 save v(out) v(vdd) v(vddl) i(vdd) i(vddl) v(xdut.cmph) v(xdut.xcmp.raw) v(xdut.xsel.bpa) v(xdut.vint)
 tran 20n $&tstop 0 100n uic

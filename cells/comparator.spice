@@ -10,16 +10,25 @@ XMDN NDD NDD VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * FIRST STAGE
 * PMOS pair in weak inversion into diode loads, with cross-coupled NMOS at half the
-* diodes' width for gain. The stage has no hysteresis: a latched load, and then a
-* hysteresis current switched by RAW, both made a fold that ngspice could not
-* integrate through. Chatter at a crossing is held off by the blanking one-shot and
-* by re-arming only once RAW has settled at the new level.
+* diodes' width for gain only. A latched load regenerates through a fold that
+* ngspice cannot integrate in the whole circuit, so the hysteresis comes from a
+* small current steered by OUTD instead. OUTD moves 20 ns after an accepted edge,
+* once the edge pulse has closed the latch, so the hysteresis never closes a loop
+* through the decision.
 XM1 NA INP TAIL VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u          $ large pair for 100 uV rms, 20 fF on INP
 XM2 NB INN TAIL VDD sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM3 NA NA VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4 NB NB VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5 NA NB VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ positive feedback below one, gain only
 XM6 NB NA VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* HYSTERESIS
+* I_h into the side that holds the present decision: NB while OUT is high, NA while
+* it is low. The pair runs near moderate inversion, so the window of
+* 2*n*UT*atanh(I_h/I_tail) moves little with temperature.
+XMH HS IBIAS VDD VDD sg13_hv_pmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.28u pd=1.28u            $ I_h about 40 nA for 10 mV at 27 C
+XMHA NA OUTD HS VDD sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMHB NB OUTDB HS VDD sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SECOND STAGE
 XM7 NC NA VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ copies the INP side
@@ -34,6 +43,19 @@ XM11 RAW NX VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XM12 RAW NX VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XM13 RAWN RAW VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM14 RAWN RAW VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* RAW HOLD
+* While blanking, NX is clamped to OUT's level, so the packet kick that follows
+* every edge never reaches RAW and the raw output crosses once a step. The clamp
+* closes only where OUT and OUTD agree, once the edge pulse has closed the latch.
+* Closed by OUT alone, it made a loop from OUT back to NX through the open latch,
+* and ngspice stopped at slow crossings of the trip point.
+XMK1 NX BLANK K1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ outruns the 0.5 uA of the second stage
+XMK2 K1 OUT K3 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK5 K3 OUTD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK3 NX BLANKB K2 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK4 K2 OUT K4 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK6 K4 OUTD VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUT LATCH
 * Transparent while armed. The feedback inverter is weak, so the pass gate
@@ -61,27 +83,33 @@ XM34 OUTDB OUTD VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u p
 XM35 OUTDB OUTD VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BLANKING ONE-SHOT
-* 0.25 uA into 170 fF reaches the inverter threshold in about 1.2 us. VDD/2 and
-* the MIM spread move the same way at the corners, so the window stays near.
-XC2 VB VSS cap_cmim w=10u l=10u                                                                    $ 150 fF
+* 0.25 uA into 200 fF. BLANK ends the raw hold at the lower threshold, and WAIT
+* ends the blanking of OUT about 0.3 us later at mid-supply, so RAW is free and
+* settled before the latch is re-armed. VDD and the MIM spread move the same way
+* at the corners, so the windows stay near 0.9 and 1.2 us. VB passes both
+* thresholds slowly, so every inverter on it and on BLANK is long against crowbar
+* current.
+XC2 VB VSS cap_cmim w=11u l=11u                                                                    $ 180 fF
 XM40 VB OUT B1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM41 B1 OUTDB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM42 VB OUTB B2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM43 B2 OUTD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM44 BLANK VB VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u                 $ slow input, long devices
-XM45 BLANK VB VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XM46 BLANKB BLANK VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM47 BLANKB BLANK VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM44 BLANK VB VSS VSS sg13_hv_nmos w=0.3u l=1.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u                 $ weaker PMOS sets the lower threshold
+XM45 BLANK VB VDD VDD sg13_hv_pmos w=0.3u l=6u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM48 WAIT VB VSS VSS sg13_hv_nmos w=0.3u l=6u as=0.1p ad=0.1p ps=1.28u pd=1.28u                    $ mid-supply threshold
+XM49 WAIT VB VDD VDD sg13_hv_pmos w=0.3u l=6u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM46 BLANKB BLANK VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u               $ long, since BLANK falls slowly
+XM47 BLANKB BLANK VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * ARMING
-* ARM is set once blanking is over and the raw output agrees with OUT, so a kick
-* that outlasts the blanking window is waited out instead of accepted. A
-* restart sets it too. The edge pulse clears it, and wins over the set path.
+* ARM is set once WAIT has fallen and the raw output agrees with OUT, so a kick
+* that outlasts the raw hold is waited out instead of accepted. A restart sets it
+* too. The edge pulse clears it, and wins over the set path.
 XM50 ARMB ARM VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u                $ weak keeper pair
 XM51 ARMB ARM VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XM52 ARM ARMB VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XM53 ARM ARMB VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XM54 ARM BLANK A1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM54 ARM WAIT A1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM55 A1 RAW A2 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM56 A2 OUT VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM57 A1 RAWN A3 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -147,4 +175,10 @@ XW22 W2 VSS cparasitic C=3f
 XW23 W3 VSS cparasitic C=3f
 XW24 B1 VSS cparasitic C=3f
 XW25 B2 VSS cparasitic C=3f
+XW29 HS VSS cparasitic C=3f
+XW30 K1 VSS cparasitic C=3f
+XW31 K2 VSS cparasitic C=3f
+XW32 WAIT VSS cparasitic C=3f
+XW33 K3 VSS cparasitic C=3f
+XW34 K4 VSS cparasitic C=3f
 .ends comparator

@@ -18,7 +18,11 @@ XCVBG VBG VSS cap_cmim w=57.74u l=57.74u
 XSEL REFP REFN NTCP NTCN VBG VG HREFP HREFN HNTCP HNTCN HOA HOB VDD VSS selector
 XOTA VBG VG VINT IBOTA VDD VSS integrator_ota
 XCINT VG VINT cap_cmim w=81.65u l=81.65u                   $ C_int = 10 pF, as C_s, for a 1:1 packet swing
-XSRC IREF IBISRC VBG VG HCAL1 HDEL1 HCAL2 HDEL2 HCAL3 HPRE VDD VSS isrc
+XSRC SRCD1 SRCD2 SRCD3 IBISRC SRCVCN SRCSW1 SRCDU1 SRCSW2 SRCDU2 SRCSW3 SRCDU3 HPRE SRCNPR
++ SRCPP SRCPN VDD VSS isrc
+XSRCC IREF IBISRC VPARK VG HCAL1 HDEL1 HCAL2 HDEL2 HCAL3 HPRE SRCD1 SRCD2 SRCD3 SRCVCN
++ SRCSW1 SRCDU1 SRCSW2 SRCDU2 SRCSW3 SRCDU3 SRCNPR SRCPP SRCPN VDD VSS isrc_control
+XPARK VBG VPARK VPARK IBISRC VDD VSS vpark                 $ idle copy cells park here, never on VBG
 XCMP VINT VBG IBCMP CMPH WDH VDD VSS comparator
 
 * SEQUENCER
@@ -73,6 +77,7 @@ XW4 EXC VSS cparasitic C=40f                                  $ excitation route
 XW5 IREF VSS cparasitic C=20f
 XW6 CMPH VSS cparasitic C=10f
 XW7 WDH VSS cparasitic C=10f
+XW8 VPARK VSS cparasitic C=20f                                $ park line to the current source
 
 * Routes from the logic's buffers to the shifters at the analog edge of the macro
 XWBREFP BREFP VSS cparasitic C=30f

@@ -57,7 +57,9 @@ project exercises the case today.
      - Inside isrc the input path follows the hold-switch control through a local
        delay of at least 3 ns.
      - Project row ``hold_switch_first`` (``isrc``, ``hold_lead_ns``) at every
-       corner. The rerun with the delay shortened is not built yet.
+       corner, and the planted fault ``tests/faults/isrc_hold_with_path.patch``,
+       which shortens M1's path delay so that its path opens with the hold
+       switch, and which that row must catch.
    * - R5
      - The trim takes the whole offset period as pedestal and sets I_int 17 to
        31 % high.
@@ -105,10 +107,156 @@ project exercises the case today.
      - RESTART goes from the comparator through ls_down to the sequencer, which
        presets every hold capacitor and starts a new offset phase.
      - The circuit path is built (comparator, ls_down, sequencer), and the logic
-       bench checks that a restart presets and starts an offset phase. The
-       restart pulse (about 7 us) is shorter than the preset needs at slow_cold
-       (up to about 25 us), so a restart can leave the preset incomplete; a
-       stronger preset path is not built yet.
+       bench checks that a restart presets and starts an offset phase. Scaled
+       replica legs now preset every hold capacitor within 2.7 to 3.8 us, inside
+       the 7 us restart pulse (project row ``restart_preset``, ``isrc_preset``,
+       at every corner). ``startup`` variant 6 (forced stall) exercises the whole
+       path through ``make startup-cases`` and has not been run. The host's
+       discarding of that frame is not built yet.
        ``startup`` variant 6 (forced stall) exercises it, through
        ``make startup-cases``, not yet run. The host's discarding of that frame is
        not built yet.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read and run at its review (V1 to V9), and the revised
+plan was read by a reviewer who had no part in it (V10 to V13). The fixes below
+were built in the second cut. "Covered by" names the row, bench or test that now
+exercises each case, and says plainly where a case is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The idle PMOS copy cell parked on VBG, and its 0.5 uA through the
+       reference's 2 kohm stepped VBG by 1.0 mV in every down sub-period, so the
+       two ends of each element were sampled at different excitation and M read
+       low by 8.4e-4 times M.
+     - serious
+     - Idle cells park on VPARK, a unity-gain buffer of VBG of about 1 uA
+       (cell ``vpark``). No current that switches with CMP flows through the VBG
+       pin.
+     - ``ratio_error`` at rth_ratio 0.1, 0.55 and 1.0 at every corner (``top``),
+       and project row ``pm_vpark`` (``vpark_loop``) at every corner.
+   * - V2
+     - The held current depended on the slot length (down current 523.9 nA on
+       1.9 us slots against 506.9 nA on 15 us), because each calibration started
+       with a kick of several fC on the hold node.
+     - serious
+     - Disturbance-free calibration. Each hold switch closes about 150 ns
+       after its slot starts, once its drain has been pre-charged from its own
+       replica feed (PMOS replica through the IREF line, NMOS replica into D1),
+       and an auxiliary sink takes the cell's own current away during that
+       window. No fixed-length calibration and no calibration amplifier is used.
+       The residual spread is 492 to 1,066 ppm on the schematic, so this stays
+       open.
+     - Project row ``slot_spread`` (``isrc``, the spread of the fitted current
+       over calibration lengths of 1.9 to 15 us, at most 100 ppm) at every
+       corner.
+   * - V3
+     - A steady mismatch of +2,445 ppm on 15 us slots from the hold switches'
+       opening steps, the floating replica gate and M1 calibrating 0.3 to 0.6 V
+       below its delivery potential.
+     - serious
+     - One hold switch per cell with its own dummy sized by simulation at tt,
+       the replica gate held by its wide cascode, the slow half of every series
+       pair next to the drain, and a longer M1 cascode. The mismatch is 443 ppm
+       at tt but 1,494 and 1,711 ppm at fast_hot and slow_cold on the schematic,
+       because the dummies were sized at tt, so the rows stay open.
+     - ``isrc_mismatch`` at every corner and ``isrc_mismatch_mc`` over 30
+       samples, on the extracted core.
+   * - V4
+     - The isrc bench divided each slot's charge by its length, so a fixed charge
+       per slot read as current, and VG saw no packets.
+     - serious
+     - The bench varies the up and down slot lengths separately, fits charge
+       against delivery length at each calibration length, and reports the worst
+       mismatch of the fitted currents with Q0 beside it. IREF comes from the
+       converter, and C_s and C_o step from the real VBG source.
+     - ``isrc`` (``mismatch_ppm``, ``q0_up_fc``, ``q0_down_fc``,
+       ``slot_spread_ppm``).
+   * - V5
+     - The comparator had no hysteresis, and its 1.95 mV window at slow_cold was
+       delay on the ramp.
+     - serious
+     - A 40 nA current steered into one side of the first stage by OUTD, the
+       edge pulse's delayed copy of OUT, gives 9.7 to 10.2 mV. It follows the
+       accepted output, which changes once a step, so it cannot fold back into
+       a decision in progress.
+     - Project row ``hysteresis`` (``comparator``, 5 to 20 mV) at every corner.
+   * - V6
+     - Trapezoidal integration failed at an ordinary comparator edge at
+       slow_cold, so two top runs stopped.
+     - serious
+     - The comparator was mended (V5, V10), and trap still stopped at slow_cold
+       30 to 60 ns before a comparator edge. The whole-circuit decks now run
+       second-order gear with KLU, chosen by measurement (27 % more CPU than trap
+       at tt, M moved by 1.2e-5). The cause of the trap stop is not understood.
+     - Every ``top`` run at every corner and rth_ratio must finish for
+       ``ratio_error`` and ``function`` to be measured.
+   * - V7
+     - A 617 us top run took 18.6 CPU minutes, 94 % of its points at logic
+       events.
+     - serious
+     - The short modes hold 16 packets, the raw comparator output is held while
+       blanking (V10), and the trim's final figure comes from the current
+       source's own deck instead of two more whole-circuit runs.
+     - The CI time recorded in the README.
+   * - V8
+     - The trim bench accepted a record with one edge removed, post.py had no
+       tests, and one_edge_per_step was a mean.
+     - serious
+     - The trim's packet times follow the host's count and spread rules, a
+       clamped code fails the bench, the top deck's post script reports the step
+       whose edge count lies farthest from one, and every figure of post.py has a
+       known-answer test.
+     - ``tests/test_benchio.py`` (missing and extra edges),
+       ``tests/test_trimbench.py`` (clamped code, final figure at the corner),
+       ``tests/test_post.py`` (ratio error, worst step in both orders, missing
+       and garbled files).
+   * - V9
+     - ota_noise fed IBIAS from an ideal source, and the OTA's fold sinks kept
+       only 9 mV of saturation margin at fast_hot.
+     - minor
+     - The noise bench takes IBIAS from the converter's mirror. The fold headroom
+       is not changed in this cut, because A0 is 86 dB at fast_hot with the output
+       at 0.6 V, above the plan's 80 dB.
+     - ``ota_noise_10k`` and ``ota_noise_10`` at every corner. The fold headroom
+       is open.
+   * - V10
+     - The pedestal kicks VINT 68 to 85 mV toward the new threshold, so the raw
+       output crosses three times a packet whatever the hysteresis.
+     - serious
+     - The raw output is held at OUT's level while blanking.
+     - ``raw_edges_per_step`` printed by ``top``. It is not a row.
+   * - V11
+     - A fit of charge against slot length over equal up and down slots books a
+       calibration-length dependence as Q0.
+     - serious
+     - The isrc bench fits against delivery length at each calibration length
+       separately and reports the worst.
+     - ``isrc`` (see V4).
+   * - V12
+     - A fixed-length calibration leaves the kick's error, and the trim, which
+       takes C_s assuming I_int = I_exc/100, cannot see a gain error of the copy
+       cells.
+     - serious
+     - No fixed-length calibration is used. The trim bench's final figure is the
+       current that the source delivers, measured in its own deck at the trimmed
+       code and the corner. The first offset phase after RSTN must settle within
+       the host's skip.
+     - ``iint_trim`` at every corner, and project row ``first_phase_settled``
+       (``startup``, at most 8 packets).
+   * - V13
+     - A calibration amplifier makes a loop with two integrators and needs a zero.
+     - serious
+     - No calibration amplifier is used, so this loop is not built. The VPARK
+       buffer has its own stability bench.
+     - Project row ``pm_vpark`` (``vpark_loop``) at every corner.

@@ -25,6 +25,33 @@ from the schematic at tt unless a note says otherwise.
   negative while the supply ramped, and the run stopped. The benches feed IBIAS from
   an NMOS mirror, as the bias converter does.
 
+### Second cut
+
+- **Hysteresis current twice too strong.** Sized for weak inversion (75 nA), it gave
+  22 mV, because the pair runs near moderate inversion. 40 nA gives 9.9 mV.
+- **Raw hold defeated the re-arm rule.** RAW was forced to agree with OUT until BLANK
+  fell, so ARM set at once and a long kick was accepted (2 false edges). A second
+  threshold on the blanking ramp (WAIT, about 0.3 us after BLANK) now ends the
+  blanking of OUT after the raw hold.
+- **Raw hold too late at slow_cold.** The BLANK inverter with a 0.3/16 um PMOS rose
+  in about 25 ns, so the pedestal kick flipped RAW back at every other step in the
+  whole circuit. The PMOS is now 0.3/6 um and the NMOS 0.3/1.5 um, and the bench
+  kicks about 3 ns after the edge so that it would catch this.
+- **Crowbar current on the blanking ramp.** Short inverters drew 9 to 16 uA during
+  each ramp. Long devices brought the bench's dense-edge figure at tt from 7.5 to
+  4.8 uA.
+- **Weak RAWN lost to the latch keeper.** No edges at all and 23 uA drawn. RAWN stays
+  a strong inverter.
+- **Clamp loop through the open latch.** A raw clamp closed by OUT alone stopped
+  ngspice at slow crossings of a trip point. It now needs OUT and its delayed copy
+  OUTD to agree.
+- **Staircase measurement of the trip points.** Parking INP at a trip point for
+  microseconds stopped ngspice under trap, xmu and gear alike. The bench now reads
+  the trip points on two ramps (2 and 0.5 mV/us) and removes the delay part as
+  2*w_slow - w_fast.
+- **Bench bias line with a few fF.** Every fast_hot run stopped at the bias node.
+  1 pF now stands for the converter's other mirror gates on that line.
+
 ## Benches
 
 - **Operating point of the whole circuit.** The latches make the DC solution
@@ -86,6 +113,17 @@ from the schematic at tt unless a note says otherwise.
   margin is 8 %. Speeding up the whole-circuit decks (fewer logic transitions per
   edge, fewer devices) is open.
 
+- **Trapezoidal stop at slow_cold.** With the new comparator too, trap stopped with a
+  time step too small 30 to 60 ns before a comparator edge at slow_cold (rth_ratio
+  1.0 at 67.8 and 111.1 us, 0.55 at 84.3 us), while NX rose through the raw
+  inverter's threshold and every other comparator node was static. Damping with
+  xmu = 0.45 did not help. The whole-circuit decks now run second-order gear, which
+  ran both cases through at 27 % more CPU (1446 against 1140 s at tt) and moved M
+  by 1.2e-5. The cause of the trap stop is not understood.
+- **Run cost.** Sixteen-packet short modes and the raw hold took a top run at tt from
+  about 40 CPU minutes (32 packets) to 18 (trap) or 24 (gear). The raw output now
+  crosses 1.02 times a step instead of 3.05.
+
 ## Host code and bench scripts
 
 - **Boundary half-period taken for a missing edge.** The first thermistor packet
@@ -101,6 +139,12 @@ from the schematic at tt unless a note says otherwise.
   and d_cosim left every digital output at 0 with only a warning. The trim bench now
   links the sequencer into each run folder under a lowercase name, as signoff does,
   and fails on that warning.
+
+- **Trim record classed by a percentile.** An extra edge in the first eight offset
+  packets pulled the 10th percentile of the half-periods down to half a packet, so
+  every real offset half-period was classed as long and the record was refused for
+  the wrong reason. The trim classes the record against the median of its first
+  half-periods, and holds the offset and reference runs to the host's counts.
 
 ## Current source
 
@@ -131,6 +175,45 @@ from the schematic at tt unless a note says otherwise.
   now stay low for 40 us after VDD (the benches release it at 50 us). The watchdog's
   restart pulse (7 us) is still shorter than that, so a restart after a stall can
   leave the preset incomplete. A stronger preset path is the fix.
+
+### Second cut
+
+The source was split into a drawn core (isrc) and its control (isrc_control), and
+idle cells park on the VPARK buffer. The notes below are from the isrc bench with
+the fitted charge, at tt unless stated.
+
+- **Reference stepped with CMP.** The idle PMOS cell was parked on VBG, and its
+  0.5 uA through the reference's 2 kohm raised VBG by 1.0 mV in every down
+  sub-period, so M read low by 8.4e-4 times M. Idle drains now park on VPARK, a 1 uA
+  buffer of VBG with 2 pF on its output.
+- **Preset legs 40 % strong.** The narrow 0.5 um VCN mirror set the wrong ratio, and
+  VPARK rose 189 mV. The legs were sized again by simulation.
+- **M3's drain charge dumped on D1 at M1's calibration start.** G1 took +7.4 mV and
+  the down current read 1.4 % high on short slots. The hold switch now closes about
+  150 ns after the slot starts, and the replicas have wide cascodes so that they
+  pre-charge the drains within that window.
+- **Slow IREF line recovery.** The steering switches followed a slow RC copy and
+  had died before the hold switch closed. The steering now follows the hold control,
+  and an auxiliary sink takes the cell's own current during the pre-charge.
+- **Drain floating between path and delivery.** D2 rose 0.47 V in the 8 ns between
+  the path opening and the delivery closing. The delivery delay is now about 5 ns.
+- **Hand-over to M1 while M3 still held.** M3's hand-over closed while M3's hold
+  switch was still closed, and G3 stepped -242 uV. The hand-over now runs on the
+  delayed copy CAL1D alone.
+- **Control edges on a drain before its hold switch opened.** D1 jumped 0.1 V. The
+  slow half of every series pair now sits next to the drain.
+- **Full-width dummies over-compensate.** G1 took +663 uV. The dummy sizes come from
+  simulation at tt, so they are not matched at the other corners.
+- **Crowbar current in gates with slow RC inputs.** The source's supply rose from 4.6
+  to 8.7 uA. Long devices would mend it, but they brought back the Newton failures,
+  so it is left open.
+- **Bench cost.** The real converter, OTA and packets made each time point about five
+  times dearer than in the first cut's bench. Four kit switches replace the selector
+  cell in the bench (15 to 7.5 ms a point), and one run takes about 6.5 CPU minutes.
+- **Time step too small near node vbg.** Newton failed 100 to 150 ns after some slot
+  edges, where a hold switch closes while the integrator recovers from its packet.
+  The failure moves with any change of circuit, options or mismatch sample. The
+  bench runs trap with trtol = 3 and KLU, with which the three corners complete.
 
 ## Bias converter
 
