@@ -80,7 +80,9 @@ def simulate(folder, header, netlist, temp, mode, code, phases):
     vlogic = float(os.environ["SIGNOFF_VLOGIC"])
     benchio.write_record(folder / "out_record.txt", times, levels, 0.5 * vlogic)
     record = host.read_record(folder / "out_record.txt")
-    return packet_times(record.times, PACKETS, with_reference=(phases > 1))
+    first_level = 1 - record.start_level
+    return packet_times(record.times, PACKETS, with_reference=(phases > 1),
+                        first_level=first_level)
 
 
 def direct_iint(folder, header, netlist, temp, code):
@@ -104,13 +106,16 @@ def printed_value(log, name, where):
     return value
 
 
-def packet_times(times, n_packets, skip=8, with_reference=True):
+def packet_times(times, n_packets, skip=8, with_reference=True, first_level=1):
     """Mean offset and reference packet times of a record that starts at the reset.
 
-    The offset phase holds one packet a half-period of OUT and the reference phase
-    two. The half-period at the boundary can hold an odd packet, so neither phase
-    averages the half-periods next to it. Counts and spreads are held to the host
-    decoder's rules, so a missing or extra edge fails.
+    OUT follows CMP in the offset phase, one packet a half-period, and toggles at
+    every rising CMP edge in the reference phase, two packets a half-period. The
+    phase ends at the rising edge that closes its last cycle, where OUT has no edge,
+    so the half-period at the boundary holds packets of both phases and is never
+    averaged. A first edge of OUT that rises comes from CMP starting low, which
+    leaves one half-period fewer in the offset phase. Counts and spreads are held
+    to the host decoder's rules, so a missing or extra edge fails.
     """
     half = host.half_periods(times)
     if half.size < n_packets // 2:
@@ -119,32 +124,28 @@ def packet_times(times, n_packets, skip=8, with_reference=True):
     if not short[0]:
         raise host.RecordError("the record does not open with the offset phase")
 
+    expected = n_packets - 3 if first_level else n_packets - 2
     offset_end = host.run_end(short, 0)
-    if offset_end == half.size:
-        raise host.RecordError("the record ends inside the offset phase")
-    if not n_packets - 2 <= offset_end <= n_packets:
+    if offset_end != expected:
         raise host.RecordError(
-            f"the offset phase ends after {offset_end} half-periods, {n_packets - 2} to "
-            f"{n_packets} expected: missing or extra edge")
+            f"the offset phase holds {offset_end} half-periods, {expected} expected: "
+            f"missing or extra edge")
     offset = half[skip:offset_end - 1]
     host.check_spread(offset, skip)
     t_off = offset.mean()
     if not with_reference:
         return t_off, None
 
-    # The reference run opens with the boundary half-period and may close with the
-    # next one, which holds the first packet of the following offset phase.
-    reference_end = host.run_end(short, offset_end)
-    count = reference_end - offset_end
-    if not n_packets // 2 - 1 <= count <= n_packets // 2 + 1:
-        raise host.RecordError(
-            f"the reference phase holds {count} half-periods, {n_packets // 2} expected: "
-            f"missing or extra edge")
+    # The last reference half-period can end at the next boundary, so it is left out too.
     reference = half[offset_end + 1:offset_end + n_packets // 2 - 1]
+    if reference.size < n_packets // 2 - 2:
+        raise host.RecordError(f"only {reference.size} reference half-periods")
+    if np.any(short[offset_end:offset_end + n_packets // 2]):
+        raise host.RecordError(
+            f"a short half-period inside the reference phase from edge {offset_end}: "
+            f"missing or extra edge")
     host.check_spread(reference, offset_end + 1)
     averaged = reference[skip // 2:]
-    if averaged.size == 0:
-        raise host.RecordError("the reference phase holds no packet after the skip")
     return t_off, averaged.mean() / 2
 
 

@@ -109,16 +109,21 @@ def test_missing_deck_fails(tmp_path):
 
 # TRIM PACKET TIMES
 
-def reset_record(t_off, t_ref, n_packets=16, start=30e-6, next_offset=3):
-    """OUT from the reset: one packet a half-period in the offset phase, two after,
-    and the first packets of the next offset phase, as the deck's stop margin leaves."""
-    halves = ([t_off] * (n_packets - 1) + [t_off + t_ref] + [2 * t_ref] * (n_packets // 2 - 1)
-              + [t_ref + t_off] + [t_off] * next_offset)
+def reset_record(t_off, t_ref, n_packets=16, first_level=1, start=30e-6):
+    """OUT from the reset as the sequencer makes it: one packet a half-period in the
+    offset phase, the boundary, two packets a half-period in the reference phase,
+    and the first half-periods of the thermistor phase at rth_ratio 0.1."""
+    offset = n_packets - 3 if first_level else n_packets - 2
+    t_x = t_off + 0.1 * (t_ref - t_off)
+    halves = ([t_off] * offset + [2 * t_off + t_ref] + [2 * t_ref] * (n_packets // 2 - 1)
+              + [t_ref + t_x] + [2 * t_x] * 3)
     return np.concatenate([[start], start + np.cumsum(halves)])
 
 
-def test_packet_times_from_reset():
-    t_off, t_ref = trimbench.packet_times(reset_record(2.6e-6, 6.6e-6), 16)
+@pytest.mark.parametrize("first_level", [1, 0])
+def test_packet_times_from_reset(first_level):
+    times = reset_record(2.6e-6, 6.6e-6, first_level=first_level)
+    t_off, t_ref = trimbench.packet_times(times, 16, first_level=first_level)
     assert t_off == pytest.approx(2.6e-6, rel=1e-12)
     assert t_ref == pytest.approx(6.6e-6, rel=1e-12)
 
@@ -140,36 +145,38 @@ def test_disturbed_first_packets_are_skipped():
 
 
 def test_offset_only_record():
-    times = reset_record(4.6e-6, 8.6e-6)[:19]
+    # The offset-only decks can stop before the first reference edge.
+    times = reset_record(4.6e-6, 8.6e-6)[:14]
     t_off, t_ref = trimbench.packet_times(times, 16, with_reference=False)
     assert t_off == pytest.approx(4.6e-6, rel=1e-12)
     assert t_ref is None
 
 
 def test_short_offset_phase_fails():
-    with pytest.raises(RecordError, match="offset phase ends after"):
+    with pytest.raises(RecordError, match="offset phase holds 5 half-periods, 13 expected"):
         trimbench.packet_times(reset_record(2.6e-6, 6.6e-6, n_packets=8), 16)
 
 
-@pytest.mark.parametrize("edge", [5, 12, 19, 22])
+def test_wrong_first_level_fails():
+    times = reset_record(2.6e-6, 6.6e-6, first_level=0)
+    with pytest.raises(RecordError, match="14 half-periods, 13 expected"):
+        trimbench.packet_times(times, 16, first_level=1)
+
+
+@pytest.mark.parametrize("edge", [5, 12, 17, 19])
 def test_missing_edge_fails(edge):
-    # One edge removed inside the offset phase (5, 12) or the reference phase (19, 22).
+    # One edge removed inside the offset phase (5, 12) or the reference phase (17, 19).
     times = np.delete(reset_record(2.6e-6, 6.6e-6), edge)
     with pytest.raises(RecordError, match="missing or extra edge"):
         trimbench.packet_times(times, 16)
 
 
-@pytest.mark.parametrize("edge", [10, 20])
+@pytest.mark.parametrize("edge", [10, 17])
 def test_extra_edge_fails(edge):
     times = reset_record(2.6e-6, 6.6e-6)
     extra = 0.5 * (times[edge] + times[edge + 1])
     with pytest.raises(RecordError, match="missing or extra edge"):
         trimbench.packet_times(np.insert(times, edge + 1, extra), 16)
-
-
-def test_record_ending_in_the_offset_phase_fails():
-    with pytest.raises(RecordError, match="ends inside the offset phase"):
-        trimbench.packet_times(reset_record(2.6e-6, 6.6e-6)[:14], 16, with_reference=False)
 
 
 # EDGE LISTS

@@ -20,12 +20,12 @@ reference is needed.
 | REFP, REFN | VDD | input | Kelvin sense of the reference resistor |
 | NTCP, NTCN | VDD | input | Kelvin sense of the thermistor |
 | OUT | VDDL | output | period-modulated output to the host timer |
-| RSTN | VDDL | input | reset, active low; presets the current source and starts an offset phase. It must stay low for at least 40 us after VDD is up, which the preset needs at slow_cold |
-| MODE<1:0> | VDDL | input | 00 and 11 product (N_p = 65,536), 01 short phases (N_p = 32), 10 short phases with the pedestal doubled for the trim |
+| RSTN | VDDL | input | reset, active low. It presets the current source and starts an offset phase, and must stay low for at least 40 us after VDD is up, which the first preset needs at slow_cold |
+| MODE<1:0> | VDDL | input | 00 and 11 product (N_p = 65,536), 01 short phases (N_p = 16), 10 short phases with the pedestal doubled for the trim |
 | TRIM<4:0> | VDD | input | static trim code of the integration current, from the PMIC's trim register |
 
 REFN and NTCP are both wired to the mid node of the string on the board. Each sense
-pin may carry at most about 100 pF, so that C_s settles within a packet; a filter
+pin may carry at most about 100 pF, so that C_s settles within a packet. A filter
 capacitor across the thermistor alone is not allowed, because it loads the two
 phases differently.
 
