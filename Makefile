@@ -46,7 +46,7 @@ SIM_OUT := build/sim
 FIGURES := (t_off_us|t_ref_us|t_x_us|\bm|ratio_error_fs_pct)=[^,]*
 
 sim: build
-	@echo "top at $(CORNER), rth_ratio $(RTH): about 10 CPU minutes, phase reports follow"
+	@echo "top at $(CORNER), rth_ratio $(RTH): about 25 CPU minutes, phase reports follow"
 	@rm -rf $(SIM_OUT); mkdir -p $(SIM_OUT); \
 	$(SIGNOFF) sim $(CONFIG) top --corner $(CORNER) --at rth_ratio=$(RTH) \
 	  --out $(SIM_OUT)/run > $(SIM_OUT)/signoff.txt 2>&1 & pid=$$!; \
