@@ -238,3 +238,18 @@ the fitted charge, at tt unless stated.
   (5 uA), so a slewing pair starves one cascode and its fold node runs up to the
   tail. A PMOS clamp on each fold node catches it 0.3 to 0.6 V above its working
   point, and a 3 pC packet is absorbed within 0.8 us at the three corners.
+
+## Current source, third attempt
+
+- **Longer hold-switch wait stops the bench.** To let the pre-charge bring each
+  drain to its calibration potential, the hold switches' slow copies were given 300
+  and 450 ns (880 and 1,320 kohm) instead of 150 ns. Every isrc bench run at tt,
+  slow_cold and fast_hot stopped between 30 and 220 us on a time step of 1.25e-19 s
+  near vbg, with trap and with gear (maxord 2), so the attempt gave no figure and was
+  not kept. The second cut with gear instead of trap gives 535 ppm at tt (641 with
+  trap). isrc_mismatch, isrc_mismatch_mc and slot_spread stay open.
+- **Mismatch run stops.** In the CI run of this design, 9 of the 30 isrc samples at tt
+  stopped the same way near vbg, so isrc_mismatch_mc has no value yet.
+- **First offset phase at fast_hot.** The offset period after RSTN settles after 1
+  packet at tt, 8 at slow_cold and 11 at fast_hot (schematic), over the host's skip
+  of 8. The cause was not traced; first_phase_settled stays open.
