@@ -65,14 +65,12 @@ Supply current at tt from the top run: 77.3 uA on VDD with the 50 uA excitation
 (converter 7.0, integrator about 12.3, comparator 4.1, current source 3.2 uA in their
 own benches), and under 1 uA on VDDL.
 
-Run time, as measured in run A: one top run at tt (rth_ratio 0.55, 638 us of
-circuit time) took about 40 minutes of CPU, against the plan's 5. Run A itself took
-86 minutes on 8 cores up to its last top run, with the trim bench failing at once
-(the path fault that run B mended). With the trim's three corners added (40 to 56
-minutes each in run B), we expect the whole CI to take 100 to 110 minutes, against
-an aim of 30 and a limit of 120. After run A, the start-up deck stops at 160 us and
-the top deck's stop margin is 8 % instead of 12 %, which shortens the runs without
-touching the phases they measure.
+Run time: the whole of .ci/run on commit 9cf4406, in a clean clone with an empty
+HOME on 8 cores, took 40 minutes (signoff's spec group 2,281 s). It exited 1 because
+first_phase_settled was not yet in signoff/pending; the CI run of the commit that adds
+it was started and had not finished when this was written. The results table above
+still holds the first cut's figures from run A; the corner figures of the redesigned
+source are in signoff/pending and doc/notes.md.
 
 ## Status
 
