@@ -17,7 +17,7 @@ XMB2 D1R IBIAS VDD VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XRRP VDD SRP VSS rppd w=0.5u l=23.69u b=15                                                              $ as the cells
 XMRP XRP GRP SRP VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                    $ copy of M2
 XMRPC GRP IBIAS XRP VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u               $ wide cascode, drain on the gate, so that it restores the line quickly
-XRRN S1R VSS VSS rppd w=0.5u l=23.69u b=15
+XRRN S1R VSS VSS rppd w=0.5u l=23.69u b=15                                                        $ as the cells
 XMRN X1R D1R S1R VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                    $ copy of M1
 XMRNC D1R VCN X1R VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u               $ wide cascode, so that the replica can pull D1 down quickly
 
@@ -26,12 +26,12 @@ XMRNC D1R VCN X1R VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68
 * opens. While a drain is pre-charged, its cell already pours its held current into
 * the line, so the auxiliary sink takes the same current away and the replica stays
 * at its own working point.
-XMSR1 GRP DU2 SR1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSR2 SR1 DU3 IREF VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSR1 GRP DU2 SR1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ replica feed, off while M2's hold switch is closed
+XMSR2 SR1 DU3 IREF VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ the same for M3
 XMAX1 IREF CAL2 AX2 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u             $ auxiliary sink, on while M2 pre-charges
-XMAX2 AX2 SW2 AX VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XMAX2 AX2 SW2 AX VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u                $ series half, off once the hold switch closes
 XMAX3 IREF CAL3 AX3 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u             $ the same for M3
-XMAX4 AX3 SW3 AX VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XMAX4 AX3 SW3 AX VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u                $ series half, as XMAX2
 XMAXM AX VCN VSS VSS sg13_hv_nmos w=1u l=12u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ about I_ref
 
 * CONTROL COPIES
@@ -39,7 +39,7 @@ XMAXM AX VCN VSS VSS sg13_hv_nmos w=1u l=12u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * hold switch. *H: about 150 ns, for a hold switch that must close after its drain
 * has reached the calibration potential. DEL*D: about 5 ns, for a delivery that
 * closes as the path opens, so the drain never floats between the two.
-XIC2 CAL2 NC2 VDD VSS isrc_control_inv
+XIC2 CAL2 NC2 VDD VSS isrc_control_inv                                                            $ inverted copies of the slot controls
 XIC3 CAL3 NC3 VDD VSS isrc_control_inv
 XIC1 CAL1 NC1 VDD VSS isrc_control_inv
 XID2 DEL2 ND2 VDD VSS isrc_control_inv
@@ -48,53 +48,53 @@ XIPR PRE NPR VDD VSS isrc_control_inv
 XIH1 CAL1H NC1H VDD VSS isrc_control_inv
 XRC2 NC2 NC2D VSS rppd w=0.5u l=172u                                                              $ 90 kohm
 XCC2 NC2D VSS cap_cmim w=8.2u l=8.2u                                                              $ 100 fF
-XRC3 NC3 NC3D VSS rppd w=0.5u l=172u
-XCC3 NC3D VSS cap_cmim w=8.2u l=8.2u
-XRC1 NC1 NC1D VSS rppd w=0.5u l=172u
-XCC1 NC1D VSS cap_cmim w=8.2u l=8.2u
-XRP1 CAL1 CAL1D VSS rppd w=0.5u l=172u
-XCP1 CAL1D VSS cap_cmim w=8.2u l=8.2u
+XRC3 NC3 NC3D VSS rppd w=0.5u l=172u                                                              $ 90 kohm, as XRC2
+XCC3 NC3D VSS cap_cmim w=8.2u l=8.2u                                                              $ 100 fF
+XRC1 NC1 NC1D VSS rppd w=0.5u l=172u                                                              $ 90 kohm
+XCC1 NC1D VSS cap_cmim w=8.2u l=8.2u                                                              $ 100 fF
+XRP1 CAL1 CAL1D VSS rppd w=0.5u l=172u                                                            $ 90 kohm, delays the hand-over from M3 to M1
+XCP1 CAL1D VSS cap_cmim w=8.2u l=8.2u                                                             $ 100 fF
 * A drain arrives 1.2 to 1.6 V away from its calibration potential, and only a
 * replica brings it there, so every hold switch waits about 150 ns.
 XRH2 CAL2 CAL2H VSS rppd w=0.5u l=846u                                                            $ 440 kohm
 XCH2 CAL2H VSS cap_cmim w=18.26u l=18.26u                                                         $ 500 fF
-XRH3 CAL3 CAL3H VSS rppd w=0.5u l=846u
-XCH3 CAL3H VSS cap_cmim w=18.26u l=18.26u
-XRH1 CAL1 CAL1H VSS rppd w=0.5u l=846u
-XCH1 CAL1H VSS cap_cmim w=18.26u l=18.26u
+XRH3 CAL3 CAL3H VSS rppd w=0.5u l=846u                                                            $ 440 kohm, as XRH2
+XCH3 CAL3H VSS cap_cmim w=18.26u l=18.26u                                                         $ 500 fF
+XRH1 CAL1 CAL1H VSS rppd w=0.5u l=846u                                                            $ 440 kohm
+XCH1 CAL1H VSS cap_cmim w=18.26u l=18.26u                                                         $ 500 fF
 XRD2 DEL2 DEL2D VSS rppd w=0.5u l=134u                                                            $ 70 kohm
-XCD2 DEL2D VSS cap_cmim w=8.2u l=8.2u
-XRD1 DEL1 DEL1D VSS rppd w=0.5u l=134u
-XCD1 DEL1D VSS cap_cmim w=8.2u l=8.2u
+XCD2 DEL2D VSS cap_cmim w=8.2u l=8.2u                                                             $ 100 fF
+XRD1 DEL1 DEL1D VSS rppd w=0.5u l=134u                                                            $ 70 kohm, as XRD2
+XCD1 DEL1D VSS cap_cmim w=8.2u l=8.2u                                                             $ 100 fF
 
 * HOLD SWITCH CONTROLS
 * A hold switch closes only when both the control and its slow copy are up, and
 * opens with the control alone. Each dummy is driven by the complement.
-XNS2 CAL2 CAL2H SW2 VDD VSS isrc_control_nand
-XIS2 SW2 DU2 VDD VSS isrc_control_inv
-XNS3 CAL3 CAL3H SW3 VDD VSS isrc_control_nand
-XIS3 SW3 DU3 VDD VSS isrc_control_inv
-XNS1 CAL1 CAL1H DU1 VDD VSS isrc_control_nand
-XIS1 DU1 SW1 VDD VSS isrc_control_inv
+XNS2 CAL2 CAL2H SW2 VDD VSS isrc_control_nand                                                     $ closes on CAL2 and its slow copy, opens on CAL2
+XIS2 SW2 DU2 VDD VSS isrc_control_inv                                                             $ dummy drive, the complement
+XNS3 CAL3 CAL3H SW3 VDD VSS isrc_control_nand                                                     $ as XNS2
+XIS3 SW3 DU3 VDD VSS isrc_control_inv                                                             $ as XIS2
+XNS1 CAL1 CAL1H DU1 VDD VSS isrc_control_nand                                                     $ NMOS switch, so the NAND drives the dummy
+XIS1 DU1 SW1 VDD VSS isrc_control_inv                                                             $ and its complement the switch
 
 * CELL M2
 XMP2A D2 NC2 IREF VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ path: parallel pair, opens late
-XMP2B D2 NC2D IREF VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP2B D2 NC2D IREF VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ delayed half of the pair
 XMD2A D2 DEL2D DM2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ delivery: series pair, closes late, slow half beside the drain
-XMD2B DM2 DEL2 VG VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD2B DM2 DEL2 VG VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ fast half on VG
 XMK2A D2 NC2 K2A VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u                $ park while idle
-XMK2B K2A NC2D K2B VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMK2C K2B ND2 VPARK VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XMK2B K2A NC2D K2B VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u              $ three in series: parked only while neither path nor delivery is on
+XMK2C K2B ND2 VPARK VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u             $ ties to VPARK
 
 * CELL M3
-XMP3A D3 NC3 IREF VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP3B D3 NC3D IREF VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3A D3 NC3 IREF VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ path as for M2
+XMP3B D3 NC3D IREF VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ delayed half
 XMT3A D3 CAL1D D1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ into M1: closes after M3 holds, opens after M1 holds
-XMT3B D3 CAL1D D1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMK3A D3 NC3 K3A VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMK3B K3A NC3D K3B VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMK3C K3B NC1 K3C VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMK3D K3C NC1D VPARK VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XMT3B D3 CAL1D D1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ parallel half, as XMT3A
+XMK3A D3 NC3 K3A VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u                $ park while idle, four in series because M3 also hands over to M1
+XMK3B K3A NC3D K3B VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u              $ series park
+XMK3C K3B NC1 K3C VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u               $ series park, off while M1 calibrates
+XMK3D K3C NC1D VPARK VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u            $ ties to VPARK
 
 * CELL M1
 * M3 and M1 carry about the same current, so nothing moves D1 from its delivery
@@ -102,12 +102,12 @@ XMK3D K3C NC1D VPARK VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd
 * the hold switch closes. Each series pair on a drain has its slow half beside the
 * drain, so no control edge reaches a drain while its hold switch is still closed.
 XMPC1A D1 NC1H PC1 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u              $ pre-charge from the NMOS replica
-XMPC1B PC1 CAL1 D1R VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMD1A D1 DEL1D DM1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD1B DM1 DEL1 VG VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPC1B PC1 CAL1 D1R VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u             $ fast half on the replica side
+XMD1A D1 DEL1D DM1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ delivery as for M2, slow half beside the drain
+XMD1B DM1 DEL1 VG VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ fast half on VG
 XMK1A D1 NC1 K1A VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u                $ parked only in reset
-XMK1B K1A NC1D K1B VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMK1C K1B ND1 VPARK VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XMK1B K1A NC1D K1B VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u              $ series park
+XMK1C K1B ND1 VPARK VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u             $ ties to VPARK
 
 * PRESET LEGS
 * Scaled replicas at scaled currents (16 times for the two PMOS cells, 8 times for
@@ -119,13 +119,13 @@ XMPP XPP PRESETP SPP VDD sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.68u 
 XMPPC PRESETP IBIAS XPP VDD sg13_hv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u        $ 16 x its cascode
 XMPS PS1 PRE VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u                 $ switch on the rail side, so the mirror gate is not kicked
 XMPSM PRESETP VCN PS1 VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u                    $ 8 uA sink, short for a small gate load on VCN
-XMPU PRESETP PRE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRPN SPN VSS VSS rppd w=0.5u l=48.75u
+XMPU PRESETP PRE VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ ties PRESETP to VDD between presets
+XRPN SPN VSS VSS rppd w=0.5u l=48.75u                                                             $ R/8
 XMPN XPN PRESETN SPN VSS sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u           $ 8 x M1
-XMPNC PRESETN VCN XPN VSS sg13_hv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMNS NS1 NPR VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPNC PRESETN VCN XPN VSS sg13_hv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u           $ 8 x M1's cascode
+XMNS NS1 NPR VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ switch on the rail side, as XMPS
 XMNSM PRESETN IBIAS NS1 VDD sg13_hv_pmos w=8.6u l=8u as=2.92p ad=2.92p ps=17.88u pd=17.88u               $ 4 uA source
-XMPD PRESETN NPR VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD PRESETN NPR VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ ties PRESETN to VSS between presets
 
 * WIRE LOADS
 * Every node between series devices carries its wire, so none floats.

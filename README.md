@@ -28,57 +28,64 @@ REFP REFN NTCP NTCN ──► selector (TGs, C_s, 2 x C_o) ──► VG ─► i
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Run A is `make test`
-(pytest, then `signoff run` whole) on a clean clone of this design on 2026-12-21; its
-top figures were decoded from that run's OUT records by the host decoder of this
-commit, which stopped rejecting the boundary half-period that the decoder of the run
-itself rejected, and its start-up figures were judged on full periods by this
-commit's bench script. Run B is `signoff sim signoff/igualperiod.toml trim` at each corner on
-the same day, after the trim bench's sequencer path was mended. Model rows are not
-built. Pending rows are those of `signoff/pending`.
+Every figure below comes from run C, the whole of `.ci/run` (pytest, then `signoff
+run` on each configuration) on commit 9cf4406 in a clean clone with an empty HOME on
+2026-12-22. The circuit of that commit is the one here: later commits changed only
+comments, the pending list and documents. In the whole-circuit rows every block is a
+schematic with junction areas and estimated wire loads, except the isrc core, which
+is the extracted layout (capacitance only). The isrc rows are on the extracted core
+alone. Pending rows are those of `signoff/pending`.
 
-| row | limit | figure | corners | source | run | state |
-|---|---|---|---|---|---|---|
-| function_tt: ratio error at 110 mV | 1 % FS | 0.030 % | tt | schematic | A | met |
-| function: the same, every corner | 1 % FS | 0.030 % tt, 0.031 % fast_hot; slow_cold stops with a time step too small at 644 us (0.021 % from the record up to there) | all | schematic | A | pending |
-| ratio_error at 20, 110, 200 mV | 0.1 % FS | 0.0006 / 0.030 / 0.080 % tt, 0.003 / 0.031 / 0.085 % fast_hot, 0.008 % slow_cold at 20 mV; slow_cold at 110 and 200 mV stop with a time step too small (644 and 147 us) | all | schematic | A | pending |
-| ratio_error_stretch | 0.025 % FS | 0.085 % worst | all | schematic | A | stretch, missed |
-| resolution | 5 uV rms | not built | | model | | pending |
-| ota_noise_10k | 30 nV/rtHz | 21.1 tt, 16.7 slow_cold, 26.5 fast_hot | all | schematic | A | met |
-| ota_noise_10 | 300 nV/rtHz | 191 tt, 163 slow_cold, 226 fast_hot | all | schematic | A | met |
-| isrc_mismatch | 500 ppm | 16,800 tt, 16,900 slow_cold, 20,900 fast_hot (1.9 us slots); 1,800 to 3,800 on 15 us slots | all | schematic | A | pending |
-| isrc_mismatch_mc | 500 ppm | 15,600 to 18,000 over 30 samples | tt | schematic | A | pending |
-| iint_trim | 5 % | 0.16 % tt (code 16), 0.84 % slow_cold (code 7), 0.90 % fast_hot (code 27); confirmation at 27 C within 0.55 % | all | schematic | B | met |
-| pm_integrator | 55 degree | 74.7 tt, 74.7 slow_cold, 74.2 fast_hot | all | schematic | A | met |
-| pm_bias | 55 degree | 86.0 tt, 86.4 slow_cold, 85.5 fast_hot (worst of codes 0 and 31) | all | schematic | A | met |
-| supply_current | 100 uA | 77.3 uA | tt | schematic | A | met |
-| startup | 1000 us | 54.7 us tt, 65.4 slow_cold, 60.2 fast_hot, from the start of the supply ramp with RSTN released at 50 us | all | schematic | A | met |
-| model_agreement | 200 ppm FS | not built | | model | | pending |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL in Icarus | A | met |
-| flow rows | | not built | | | | pending |
-| one_edge_per_step (project) | exactly 1 | 1 at tt and fast_hot (also at 20 and 200 mV); slow_cold stops as above | all | schematic | A | pending |
-| blanking_window (project) | 0.8 to 1.8 us | 0.897 tt, 0.894 slow_cold, 0.882 fast_hot | all | schematic | A | met |
-| long_kick (project) | 0 false edges | 0 | all | schematic | A | met |
-| hold_switch_first (project) | 3 ns | 4.6 tt, 5.4 slow_cold, 3.8 fast_hot | all | schematic | A | met |
+| row | limit | figure (tt / slow_cold / fast_hot) | source | state |
+|---|---|---|---|---|
+| function_tt: ratio error at 110 mV | 1 % FS | 0.070 % | schematic, extracted isrc core | met |
+| function: the same, every corner | 1 % FS | 0.070 / 0.195 / 0.118 % | schematic, extracted isrc core | met |
+| ratio_error at 20 mV | 0.1 % FS | 0.138 / 0.366 / 0.209 % | schematic, extracted isrc core | pending |
+| ratio_error at 110 mV | 0.1 % FS | 0.070 / 0.195 / 0.118 % | schematic, extracted isrc core | pending |
+| ratio_error at 200 mV | 0.1 % FS | 0.0001 / 0.022 / 0.034 % | schematic, extracted isrc core | pending |
+| ratio_error_stretch | 0.025 % FS | 0.366 % worst | schematic, extracted isrc core | stretch, missed |
+| resolution | 5 uV rms | not built | model | pending |
+| ota_noise_10k | 30 nV/rtHz | 17.9 to 26.2 over the corners | schematic | met |
+| ota_noise_10 | 300 nV/rtHz | 195.6 to 266.8 over the corners | schematic | met |
+| isrc_mismatch | 500 ppm | 641 / 1,505 / 2,188 ppm | extracted isrc core | pending |
+| isrc_mismatch_mc | 500 ppm | no value: 9 of the 30 samples stopped on a time step of 1.25e-19 s | extracted isrc core | pending |
+| iint_trim | 5 % | 0.27 / 0.89 / 0.74 % | schematic, extracted isrc core | met |
+| pm_integrator | 55 degree | 74.2 to 74.7 over the corners | schematic | met |
+| pm_bias | 55 degree | 85.5 to 86.6 over the corners | schematic | met |
+| supply_current | 100 uA | 81.4 uA | schematic, extracted isrc core | met |
+| startup | 1000 us | 55.0 / 79.5 / 89.9 us | schematic, extracted isrc core | met |
+| model_agreement | 200 ppm FS | not built | model and transistors | pending |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
+| flow rows | | not built | | pending |
+| one_edge_per_step (project) | exactly 1 | 1 at every corner | schematic, extracted isrc core | met |
+| first_phase_settled (project) | 8 packets | 1 / 8 / 11 | schematic, extracted isrc core | pending |
+| blanking_window (project) | 0.8 to 1.8 us | 1.154 to 1.188 over the corners | schematic | met |
+| long_kick (project) | 0 false edges | 0 | schematic | met |
+| hysteresis (project) | 5 to 20 mV | 9.71 to 10.20 over the corners | schematic | met |
+| raw_hold (project) | exactly 1 | 1 at every corner | schematic | met |
+| hold_switch_first (project) | 3 ns | 5.7 to 7.9 over the corners | extracted isrc core | met |
+| slot_spread (project) | 100 ppm | 484 / 903 / 966 ppm | extracted isrc core | pending |
+| pm_vpark (project) | 55 degree | 90.9 to 91.0 over the corners | schematic | met |
+| restart_preset (project) | 5 us | 2.68 to 3.81 over the corners | extracted isrc core | met |
+| isrc: DRC, LVS, extraction | 0 errors, match | 0 errors, LVS match, both planted faults caught | drawn isrc core | met |
 
-Supply current at tt from the top run: 77.3 uA on VDD with the 50 uA excitation
-(converter 7.0, integrator about 12.3, comparator 4.1, current source 3.2 uA in their
-own benches), and under 1 uA on VDDL.
+Supply current at tt is the top run's average on VDD from the release of RSTN, with
+the 50 uA excitation included.
 
-Run time: the whole of .ci/run on commit 9cf4406, in a clean clone with an empty
-HOME on 8 cores, took 40 minutes (signoff's spec group 2,281 s). It exited 1 because
-first_phase_settled was not yet in signoff/pending; the CI run of the commit that adds
-it was started and had not finished when this was written. The results table above
-still holds the first cut's figures from run A; the corner figures of the redesigned
-source are in signoff/pending and doc/notes.md.
+Run time: run C took 40 minutes on 8 cores (signoff's spec group 2,281 s). It exited
+1 because first_phase_settled was not yet in `signoff/pending`. The CI run of commit
+58129e8, with that row pending, passed in 2,875 s (48 minutes).
 
 ## Status
 
-This is the first cut of the whole circuit on transistors. Every block is a
-schematic with junction areas and estimated wire loads; nothing is drawn yet. What
-stands open, with its reason and best figure, is listed in `signoff/pending`, and
-the design failures met so far are in `doc/notes.md`. The two largest gaps are the
-current source's up/down mismatch and the run time of the whole-circuit decks.
+Every block is on transistors, and the isrc core is drawn, extracted and simulated
+back in the whole circuit at the three corners. The function rows hold at every
+corner. The ratio error is over its limit at the corners, because the held current
+still moves 480 to 970 ppm with the slot length, and the source's up/down mismatch
+is over its limit for the same reason. Both stand in `signoff/pending` with their
+best figures and the three attempts made on the source. The design failures met so
+far are in `doc/notes.md`, and the design review's findings in
+`doc/design_review.rst`.
 
 ## Setting up and running
 
@@ -107,6 +114,8 @@ The tests (pytest, then `signoff run` on `signoff/igualperiod.toml`, whole):
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench |
 | igualperiod/ | host decoder, trim, bench readers (Python) |
-| tests/ | pytest, with cases written here in tests/cases |
+| layout/ | KLayout Python script that draws the isrc core from the kit's PCells, and its plot |
+| crossings/ | corner crossings for the blocks' short benches, run outside CI by `make crossings` |
+| tests/ | pytest, with cases written here in tests/cases and planted faults in tests/faults |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design review table, design notes, datasheet |
