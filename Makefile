@@ -107,13 +107,14 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv benches/sequencer_tb.sv
 	iverilog -g2012 -Wall -o $@ -s sequencer_tb rtl/sequencer.sv benches/sequencer_tb.sv
 
 # START-UP CASES
-# The design review's start-up variants at one corner, too long for CI:
+# The design review's start-up variants at one corner, too long for CI. Every
+# variant runs, and the target fails if any of them does:
 # make startup-cases CORNER=tt
 startup-cases: build
-	for variant in 1 2 3 4 5 6; do \
+	@status=0; for variant in 1 2 3 4 5 6; do \
 	  $(SIGNOFF) sim $(CONFIG) startup --corner $(CORNER) --at variant=$$variant \
-	    --out build/signoff/startup_case_$$variant || exit 1; \
-	done
+	    --out build/signoff/startup_case_$$variant || status=1; \
+	done; exit $$status
 
 # CORNER CROSSINGS
 # Each block's shortest bench at the crossings of crossings/crossings.toml and at
@@ -133,3 +134,84 @@ crossings: build
 	  done; \
 	done; \
 	cat build/crossings/summary.txt; exit $$status
+
+# REVIEW CASES
+# The design review's open cases on the whole circuit at one corner, outside CI:
+# make review-cases CORNER=tt
+# Each case runs benches/cases.sp through signoff, with a configuration made here
+# that adds that deck to the project's own as bench "cases", and the host decodes
+# its OUT record against the trimmed reference span of 4 us. Every result is kept
+# in build/cases/summary.txt, failures too, and the target fails if any case's run
+# or decoding does. A case's run is redone only when its .sim file is removed or the
+# deck changes, so the decoding can be repeated on its own.
+.PHONY: review-cases
+
+CASES_DIR := build/cases
+CASES_CONFIG := $(CASES_DIR)/cases.toml
+CASES_JOBS ?= 3
+TRIMMED_SPAN_US ?= 4
+
+# name:case:rth_ratio, the longest runs first
+REVIEW_CASES := open_thermistor:3:0.55 open_reference:4:0.55 stall:7:0.55 m10:0:10 \
+  base:0:0.55 m3:0:3 filter_thermistor:1:0.55 short_thermistor:5:0.55 \
+  short_reference:6:0.55 filter_pins:2:0.55
+CASE_NAMES := $(foreach entry,$(REVIEW_CASES),$(firstword $(subst :, ,$(entry))))
+.SECONDARY: $(CASE_NAMES:%=$(CASES_DIR)/%.sim)
+case_field = $(word $(2),$(subst :, ,$(filter $(1):%,$(REVIEW_CASES))))
+
+review-cases: $(VVP) $(CASES_CONFIG)
+	@$(MAKE) --no-print-directory -j $(CASES_JOBS) $(CASE_NAMES:%=$(CASES_DIR)/%.txt)
+	@for name in $(CASE_NAMES); do echo "== $$name"; cat $(CASES_DIR)/$$name.txt; done \
+	  > $(CASES_DIR)/summary.txt
+	@cat $(CASES_DIR)/summary.txt
+	@! grep -qE 'exit [1-9]|^no ' $(CASES_DIR)/summary.txt
+
+$(CASES_CONFIG):
+	mkdir -p $(dir $@)
+	printf '%s\n' 'include = "signoff/igualperiod.toml"' '' '[[bench]]' 'name = "cases"' \
+	  'deck = "benches/cases.sp"' 'may_fail = ["te", "lv", "tc", "tr", "ts", "tw"]' \
+	  'minutes = 240' > $@
+
+$(CASES_DIR)/%.sim: benches/cases.sp | $(CASES_CONFIG)
+	$(SIGNOFF) sim $(CASES_CONFIG) cases --corner $(CORNER) --samples 0 \
+	  --at case=$(call case_field,$*,2) --at rth_ratio=$(call case_field,$*,3) \
+	  --out $(CASES_DIR)/$* > $(CASES_DIR)/$*.log 2>&1; \
+	  echo "case $(call case_field,$*,2), rth_ratio $(call case_field,$*,3), $(CORNER): signoff exit $$?" > $@
+
+$(CASES_DIR)/%.txt: $(CASES_DIR)/%.sim igualperiod/host.py
+	@{ cat $<; \
+	  run=$$(find $(CASES_DIR)/$* -name run.sp | head -n 1); \
+	  if [ -z "$$run" ]; then echo "no run folder"; exit 0; fi; \
+	  folder=$$(dirname $$run); \
+	  grep -E '^(out_edges|restarts) = ' $$folder/run.log || echo "no edge counts in the run's log"; \
+	  $(PYTHON) -m igualperiod.host --run $$folder --packets 16 \
+	    --trimmed-span-us $(TRIMMED_SPAN_US) 2>&1; \
+	  echo "host exit $$?"; } > $@
+
+# MODEL SWEEPS
+# Long model records, outside CI: linearity over M = 0 to 3, mains rejection at 50 and
+# 60 Hz and resolution against the phase time, from the parameters that the model bench
+# takes at one corner (make model-sweeps CORNER=tt). Every result goes to build/model/,
+# failures too, and the target fails if any point does. The bench's own row verdict is
+# kept in bench.txt and does not stop the sweeps.
+MODEL_OUT := build/model
+
+.PHONY: model-sweeps
+model-sweeps: build
+	@rm -rf $(MODEL_OUT); mkdir -p $(MODEL_OUT); \
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT)/bench \
+	  > $(MODEL_OUT)/bench.txt 2>&1; \
+	grep -E '^(model |row )' $(MODEL_OUT)/bench.txt; \
+	params=$$(find $(MODEL_OUT)/bench -name model_parameters.txt | head -n 1); \
+	if [ -z "$$params" ]; then \
+	  cat $(MODEL_OUT)/bench.txt; echo "the model bench wrote no parameter file"; exit 1; \
+	fi; \
+	$(PYTHON) -m igualperiod.modelbench sweeps $$params $(MODEL_OUT)
+
+# FLOW
+# The sequencer through the stock OpenROAD flow in build/flow, then its route
+# violations and slacks at the slow and fast corners.
+.PHONY: flow
+
+flow:
+	flow/run.sh

@@ -1,4 +1,4 @@
-igualperiod top: offset, reference and thermistor phases in MODE 01
+igualperiod top: a whole cycle of phases after the start-up offset phase, MODE 01
 
 .param rth_ratio=0.55
 .param rref=4k
@@ -9,13 +9,16 @@ igualperiod top: offset, reference and thermistor phases in MODE 01
 * the packet times seen at tt: 1.4 us of delays, 2 us a pedestal unit and 4 us for
 * the full-scale packet. The current scales as 1/R_t, so the charge parts follow
 * the corner's rppd sheet resistance. The trim asks for fewer phases.
-.param phases=3
+* The first offset phase opens with the start-up and is still settling at the
+* corners, so the decoder takes the offset packet time from the fourth phase, the
+* offset phase that follows the thermistor phase as it does in the product.
+.param phases=4
 .param kres={rsh_rppd/260}
 .param tped={2u*(1 + mode1*(1 - mode0))}
 .param toff={1.4u + tped*kres}
 .param tref={1.4u + (tped + 4u)*kres}
 .param tx={1.4u + (tped + 4u*rth_ratio)*kres}
-.csparam tstop={50u + 16*1.08*(toff + (phases>1)*tref + (phases>2)*tx)}
+.csparam tstop={50u + 16*1.08*(toff + (phases>1)*tref + (phases>2)*tx + (phases>3)*toff)}
 .include $ROOT/cells/igualperiod.spice
 .model igp_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 

@@ -26,8 +26,9 @@ project exercises the case today.
        (the latched load could not be simulated), so these two carry the whole
        defence against chatter.
      - Project row ``one_edge_per_step`` (``top`` at every corner and rth_ratio);
-       rows ``blanking_window`` and ``long_kick`` (``comparator``). Runs at M = 3
-       are not built yet.
+       rows ``blanking_window`` and ``long_kick`` (``comparator``). The review
+       case at M = 3 (``make review-cases``, tt) gave exactly one accepted edge
+       per step and 1.02 raw crossings per step.
    * - R2
      - Nothing starts the loop from a supply ramp with the hold capacitors at
        0 V, or after a stall or a reset in a down sub-period.
@@ -72,26 +73,32 @@ project exercises the case today.
      - An open thermistor reads as a faulty reference.
      - minor
      - The host tests the reference window first and classifies the faults.
-     - ``tests/test_host.py``. Top runs with each resistor open or shorted are not
-       built yet.
+     - ``tests/test_host.py``, and the review cases with each element open or
+       shorted (``make review-cases``, tt), which the host classed as
+       open_thermistor, open_reference, short_thermistor and short_reference.
    * - R7
      - The ratio budget summed to 0.101 % and had no line for the current source.
      - minor
      - I_exc = 50 uA with R_ref = 4 kohm, and a slot-length line in the budget.
-     - ``ratio_error`` at every corner. The model sweep of M is not built yet.
+     - ``ratio_error`` at every corner, and the model's sweep of M from 0 to 3
+       (``make model-sweeps``), recorded in ``doc/notes.md``.
    * - R8
      - The resolution budget missed the crossing, excitation and hold-capacitor
        terms.
      - minor
      - Degenerated copy cells, and the model carries the three terms.
-     - Not covered yet: the model is not built.
+     - The model carries the three terms, and ``resolution`` prints each term
+       on its own (``model`` bench). The row is still missed, see
+       ``signoff/pending``.
    * - S1
      - A filter capacitor across the thermistor alone holds the average voltage,
        so the thermistor phase reads 0.3 % low while the reference phase settles.
      - serious
      - The sense pins must carry at most about 100 pF each, so that C_s settles
        within a packet.
-     - Not covered yet: a top variant with the capacitor fitted is not built.
+     - Review case ``filter_thermistor`` (``make review-cases``, tt): 100 pF
+       across the thermistor alone moved M by 8.7e-6, and 100 pF on every sense
+       pin by 1.4e-4. Larger capacitors were not run.
    * - S2
      - A very cold or open thermistor makes a packet whose kick outlasts the
        blanking window, so the comparator accepts a false edge.
@@ -99,7 +106,9 @@ project exercises the case today.
      - After each edge the comparator re-arms only once its raw output has been
        seen at the new level, with the watchdog as backup.
      - Row ``long_kick`` (``comparator``, a 1.5 us kick 300 mV past the far
-       threshold). Top runs at M = 10 and with each element open are not built yet.
+       threshold), and the review cases at M = 10 and with each element open
+       (``make review-cases``, tt): one accepted edge per step in every run and no
+       watchdog restart.
    * - S3
      - The watchdog restart has no path to the sequencer, so nothing is preset
        and the phase count continues.
@@ -110,12 +119,10 @@ project exercises the case today.
        bench checks that a restart presets and starts an offset phase. Scaled
        replica legs now preset every hold capacitor within 2.7 to 3.8 us, inside
        the 7 us restart pulse (project row ``restart_preset``, ``isrc_preset``,
-       at every corner). ``startup`` variant 6 (forced stall) exercises the whole
-       path through ``make startup-cases`` and has not been run. The host's
-       discarding of that frame is not built yet.
-       ``startup`` variant 6 (forced stall) exercises it, through
-       ``make startup-cases``, not yet run. The host's discarding of that frame is
-       not built yet.
+       at every corner). The review case ``stall`` (``make review-cases``, tt)
+       forces a stall: the watchdog fired 191 us after the last edge, and the
+       host discarded that frame and read M within 1.1e-5 of the run without a
+       stall (``tests/test_host.py`` holds the same on synthetic records).
 
 Review of the first cut
 -----------------------

@@ -11,6 +11,9 @@ PRINT_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # RSTN rises at 50 us in the top deck; OUT edges before it belong to the power-up.
 RESET_RELEASE_S = 50e-6
 
+# Half-periods in one turn of the copy cells' slot pattern in the offset phase.
+TURN = 4
+
 
 # EDGE DUMPS
 
@@ -91,21 +94,22 @@ def write_record(path, times, levels, threshold):
 # START-UP
 
 def settle_time(times, tolerance=0.01, tail=8):
-    """Time of the edge from which every full period stays within tolerance of the final one.
+    """Time of the edge from which every whole turn stays within tolerance of the final one.
 
-    A period spans two half-periods, an up and a down sub-period, so the mismatch
-    between the two directions does not count as unsettled. The final period is the
-    mean of the last `tail` periods, so the record must run well past settling.
+    A turn spans four half-periods. In the offset phase that is four packets, the
+    copy cells' whole pattern of up and down slots, so neither the mismatch between
+    the two directions nor that between M2 and M3 counts as unsettled. The final
+    turn is the mean of the last `tail` turns, so the record must run well past settling.
     """
     times = np.asarray(times, dtype=float)
-    if times.size < tail + 3:
+    if times.size < tail + TURN + 1:
         raise RecordError(f"only {times.size} edges, too few to judge settling")
     if np.any(np.diff(times) <= 0):
         raise RecordError("edge times do not increase")
 
-    periods = times[2:] - times[:-2]
-    final = periods[-tail:].mean()
-    outside = np.abs(periods / final - 1) > tolerance
+    turns = times[TURN:] - times[:-TURN]
+    final = turns[-tail:].mean()
+    outside = np.abs(turns / final - 1) > tolerance
     if outside[-tail:].any():
         raise RecordError("the last periods are not settled, run longer")
     if not outside.any():

@@ -20,7 +20,8 @@ def top(folder):
     times, levels = benchio.after_reset(*benchio.read_edge_dump(folder / "out_edges.txt"))
     benchio.write_record(folder / "out_record.txt", times, levels, 0.5 * deck["vlogic"])
     record = host.read_record(folder / "out_record.txt")
-    result = host.decode(record.times, n_packets=PACKETS, skip=SKIP, from_reset=True)
+    result = host.decode(record.times, n_packets=PACKETS, skip=SKIP, from_reset=True,
+                         late_offset=True)
 
     steps = benchio.read_times(folder / "step_edges.txt", "ts")
     accepted = benchio.read_times(folder / "cmp_edges.txt", "tc")

@@ -84,6 +84,20 @@ def test_up_down_asymmetry_is_not_unsettled():
     assert benchio.settle_time(times) == pytest.approx(3e-6)
 
 
+def test_copy_cell_pattern_is_not_unsettled():
+    # Pairs of packets differ by 1.7 %, whole turns of four not at all.
+    halves = [2.9e-6, 3.1e-6, 3.0e-6, 3.0e-6] * 8
+    times = np.concatenate([[3e-6], 3e-6 + np.cumsum(halves)])
+    assert benchio.settle_time(times) == pytest.approx(3e-6)
+
+
+def test_a_turn_off_by_more_than_the_tolerance_is_unsettled():
+    halves = [3.0e-6] * 30
+    halves[12] = 3.2e-6
+    times = np.concatenate([[0.0], np.cumsum(halves)])
+    assert benchio.settle_time(times) == pytest.approx(times[13], abs=1e-15)
+
+
 def test_unsettled_or_short_record_fails():
     with pytest.raises(RecordError, match="not settled"):
         benchio.settle_time(np.cumsum(np.linspace(1e-6, 3e-6, 30)))

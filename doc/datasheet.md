@@ -20,14 +20,11 @@ reference is needed.
 | REFP, REFN | VDD | input | Kelvin sense of the reference resistor |
 | NTCP, NTCN | VDD | input | Kelvin sense of the thermistor |
 | OUT | VDDL | output | period-modulated output to the host timer |
-| RSTN | VDDL | input | reset, active low. It presets the current source and starts an offset phase, and must stay low for at least 40 us after VDD is up, which the first preset needs at slow_cold |
-| MODE<1:0> | VDDL | input | 00 and 11 product (N_p = 65,536), 01 short phases (N_p = 16), 10 short phases with the pedestal doubled for the trim |
+| RSTN | VDDL | input | reset, active low. It presets the current source and starts an offset phase. It must stay low for at least 40 us after VDD is up, which the first preset needs at slow_cold, and for at least 5 us at any later reset |
+| MODE<1:0> | VDDL | input | 00 and 11 product (N_p = 65,536), 01 short phases (N_p = 16), 10 short phases with the pedestal doubled for the trim. MODE may change only while RSTN is low |
 | TRIM<4:0> | VDD | input | static trim code of the integration current, from the PMIC's trim register |
 
-REFN and NTCP are both wired to the mid node of the string on the board. Each sense
-pin may carry at most about 100 pF, so that C_s settles within a packet. A filter
-capacitor across the thermistor alone is not allowed, because it loads the two
-phases differently.
+REFN and NTCP are both wired to the mid node of the string on the board.
 
 ## Operation
 
@@ -60,12 +57,58 @@ The integration current is trimmed once, at 27 C. The tester runs MODE 01 and MO
 then the code from R_t = R0 * (0.84 + 0.01 * code) and a confirmation run
 (`python3 -m igualperiod.trim`).
 
+## Host decoding
+
+The copy cells calibrate in alternate down slots, so the offset packets repeat with a
+period of four (3.245, 3.305, 3.275 and 3.275 us at tt). The host averages whole
+turns of four packets, which in the product's 100 ms windows happens by itself. The
+first offset phase after RSTN or a watchdog restart opens with the start-up and is
+still settling at the corners (the offset packet rises by 7 % over its first 14
+packets at slow_cold), so the host takes T_off from an offset phase that follows a
+thermistor phase. A frame cut by a watchdog restart is found by its gap of more than
+150 us and discarded.
+
+The reference is valid when T_ref - T_off lies within 0.8 to 1.25 of its trimmed
+value. The host classes the elements as follows.
+
+| reading | class |
+|---|---|
+| T_ref - T_off below the window, T_x - T_off beyond M = 4 | open thermistor |
+| T_ref - T_off below 0.02 of its trimmed value, thermistor span normal | shorted reference |
+| T_ref - T_off below the window otherwise | invalid reference |
+| T_ref - T_off above the window | open reference |
+| valid reference, M below 0.02 | shorted thermistor |
+
+## Application limits
+
+- Each sense pin may carry about 100 pF. With 100 pF across the thermistor alone M
+  moved by 8.7e-6, and with 100 pF on every sense pin by 1.4e-4 (whole circuit at tt,
+  `make review-cases`). Larger filter capacitors were not simulated.
+- VBG may have up to 2 kohm of source resistance. No current that switches with the
+  comparator flows through it, because idle copy cells park on the VPARK buffer.
+- RSTN must stay low for 40 us after VDD and for 5 us at any later reset, and MODE
+  changes only while RSTN is low. The sequencer's timing of the release of RSTN and
+  RESTART rests on these (flow bench, recovery and removal).
+- Inputs up to M = 3 keep the loop monotonic and unclipped. At M = 3 the whole
+  circuit reads 0.12 % of reading low, and at M = 10 0.59 % low with one comparator
+  edge per step (`make review-cases`, tt).
+- OUT drives up to 5 pF, the load of every whole-circuit bench.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so
+the resolution is an estimate. The model (`igualperiod/model.py`) takes the OTA's and
+comparator's input noise from .noise, kT/C of C_s and of the 5 pF hold capacitors
+through the degenerated copy cells, the relative noise of I_ref and I_exc from .noise
+of the bias converter, and 16 MHz timer quantization, and it simulates product
+phases of 65,536 packets read in 100 ms windows with 1 mV of 50 and 60 Hz on the
+thermistor wires. At tt the model bench gives 27.4 uV rms per reading against the
+specification's 5 uV. Almost all of it is 1/f noise of the converter's own I_ref
+mirror and of its core mirror, which reaches T_off through the pedestal, because the
+pedestal charge follows VBG and not I_int. Without that term the model gives 1.6 uV.
+The resolution row stands open.
+
 ## Results
 
-The figures of every specification row, with the corner, the source and the run
-that made them, are in the results table of the README. In short, from the
-schematic: the three-signal ratio error is within 0.085 % of full scale wherever the
-whole-circuit run finishes (tt and fast_hot at 20, 110 and 200 mV, slow_cold at
-20 mV), the supply current is 77.3 uA at tt with the excitation, and the loop starts
-within 66 us of the supply ramp at every corner. The current source's up/down
-mismatch (about 1.7 % on short slots) is the largest open item.
+The figures of every specification row, with their corner, source and run, are in
+the results table of the README, which is the one table of results.

@@ -146,6 +146,34 @@ from the schematic at tt unless a note says otherwise.
   the wrong reason. The trim classes the record against the median of its first
   half-periods, and holds the offset and reference runs to the host's counts.
 
+- **Ratio error made by the decoder's averaging.** The offset packets repeat with a
+  period of four (3.245, 3.305, 3.275 and 3.275 us at tt), because the two PMOS
+  cells calibrate in alternate down slots and hold slightly different currents. In
+  a record from reset the decoder averaged five offset packets, so T_off read 6 ns
+  short and M read 0.00138 high at rth_ratio 0.1. That was the whole of the 0.138 %
+  of full scale at tt in the CI run of commit 9cf4406. The decoder now averages
+  whole turns of the pattern (four offset packets, two half-periods in the other
+  phases). Redecoded, the records of `signoff sim signoff/igualperiod.toml top
+  --corner C --at rth_ratio=0.1` on commit 0d74490 give 0.0028 % at tt, 0.0999 % at
+  fast_hot and 0.219 % at slow_cold.
+- **First offset phase after reset still settling.** At slow_cold the offset packet
+  rises from 3.39 to 3.64 us over the first 14 packets after RSTN (same runs, and
+  the startup bench), and at fast_hot it swings by 10 % for the first six packets,
+  so the first offset phase is not a fair T_off. The cause of the slow rise at
+  slow_cold was not traced. The top deck now runs a fourth phase and the decoder
+  takes T_off from the offset phase that follows the thermistor phase, as the
+  product's host does after every reset. With both changes, the four-phase runs
+  `signoff sim signoff/igualperiod.toml top --corner C --at rth_ratio=R` read
+  0.0014 % of full scale at slow_cold and 0.1 and 0.0002 % at tt and 0.55,
+  decoded by the host of the commit that brings this note.
+- **Start-up settling judged on packet pairs.** The settling time compared periods
+  of two half-periods, which in the offset phase are two packets, and the copy-cell
+  pattern moves such pairs by up to 0.9 % at fast_hot, close to the 1 % tolerance.
+  settle_packets read 11 there. The settling time now compares whole turns of four
+  packets: 3 packets at fast_hot and 8 at slow_cold (`signoff sim
+  signoff/igualperiod.toml startup --corner C` with this change). Slow_cold sits at
+  the host's skip of 8 because of the slow rise above.
+
 ## Current source
 
 - **First design would not simulate.** A cell with three switched cascodes per copy
@@ -253,3 +281,141 @@ the fitted charge, at tt unless stated.
 - **First offset phase at fast_hot.** The offset period after RSTN settles after 1
   packet at tt, 8 at slow_cold and 11 at fast_hot (schematic), over the host's skip
   of 8. The cause was not traced; first_phase_settled stays open.
+
+## Model
+
+- **Resolution dominated by bias noise.** The model bench at tt gives 27.4 uV rms per
+  reading (27.2 at fast_hot). Nearly all of it is 1/f noise of the converter's own
+  I_ref mirror and of its core mirror. The core's noise cancels in C_s V_in/I_int,
+  because I_exc carries it too, but not in the pedestal's C_o V_BG/I_int. A .noise
+  run of the converter (0.5 to 2 Hz, relative noise of I_ref) ranks XMPR, XMNREF1,
+  XMND and XMPC first, with 68, 53, 38 and 30 ppm rms. In the model, the I_ref
+  mirror's own noise cut eightfold and the core's fourfold give 4.4 uV, which means
+  about 64 and 16 times the gate area. That redesign was not made.
+- **Sense loading in the model, not in the transistors.** The model's ratio error at
+  tt and rth_ratio 0.55 is +449 ppm of full scale, nearly all from its sense-loading
+  term, in which C_s carries about 0.27 % of the element current past R_ref and
+  0.20 % past R_th. The whole circuit with the resistive string reads -2.5 ppm, and
+  with ideal sources on the sense nodes (an experiment, not a design) +2.8 ppm, so
+  loading moves M by about 5 ppm in the transistors. The reason the term does not
+  appear was not found, and model_agreement stays open.
+
+## Review cases
+
+The design review's open cases S1 to S3 and R1 at M = 3 were run once with
+`make review-cases` at tt on 2026-12-22, outside CI. Each case is the top circuit in
+MODE 01 (16-packet phases) from benches/cases.sp, with the drawn isrc core extracted
+and every other block from its schematic, as in the CI top runs. The host decoder
+read each OUT record from the release of RSTN against a trimmed reference span of
+4 us. The results are in build/cases/summary.txt, one folder a case. A run took 11
+to 24 minutes of one core, and every run finished.
+
+Open elements are left out of the deck, so their nodes keep only the pin and board
+capacitance, and shorted ones are a 0.2 ohm wire. The forced stall empties the three
+hold capacitors for 2 us through kit switches, as a supply disturbance could. The
+time resolution of the OUT record is 0.1 ns, which is about 1e-5 in M.
+
+| case | run | M decoded | host status | accepted edges per step (worst) | raw crossings per step |
+|---|---|---|---|---|---|
+| rth_ratio 0.55, as top | base | 0.550693 | ok | 1 | 1.02 |
+| S1, 100 pF across the thermistor | filter_thermistor | 0.550702 | ok | 1 | 1.02 |
+| S1, 100 pF on every sense pin | filter_pins | 0.550831 | ok | 1 | 1.02 |
+| S2 and R1, rth_ratio 3 | m3 | 2.99626 | ok | 1 | 1.02 |
+| S2, rth_ratio 10 | m10 | 9.94070 | ok | 1 | 1.59 |
+| S2, thermistor open | open_thermistor | T_x 68.19 us | open_thermistor | 1 | 1.64 |
+| S2, reference open | open_reference | T_ref 68.54 us | open_reference | 1 | 1.79 |
+| S2, thermistor shorted | short_thermistor | 0.00159 | short_thermistor | 1 | 1.02 |
+| S2, reference shorted | short_reference | T_ref - T_off 6.4 ns | short_reference | 1 | 1.01 |
+| S3, forced stall at 150 us | stall | 0.550704 | ok, 1 restart discarded | 1 | 1.01 |
+
+The table was decoded by the host as it stood when the cases ran, which averaged
+five offset packets of a period-four pattern (see Host code and bench scripts). The
+same records decoded by the host that averages whole turns read: base 0.550010, 100 pF
+on every sense pin 0.550148, 100 pF across the thermistor 0.550019, rth_ratio 3
+2.99924 (0.025 % of reading low), rth_ratio 10 9.95409 (0.46 % low), thermistor
+shorted 8.2e-5, reference shorted T_ref - T_off 0.3 ns, stall 0.550023 with one
+restart discarded. The classes did not change. benches/cases.sp still runs three
+phases and decodes the first offset phase, which is settled at tt.
+
+### Start-up variants
+
+`signoff sim signoff/igualperiod.toml startup --corner tt --at variant=N` for the
+design review's six start-up variants, with settling judged on whole turns:
+
+- Variants 1 and 2 (VINT starting at VDD or at VSS) settled 92.0 and 55.0 us after
+  the supply ramp began, 1 offset packet after RSTN.
+- Variant 3 (RSTN already high before the supply ramp, against the datasheet's 40 us)
+  gave only two OUT edges, both during the ramp, and none in the rest of the 160 us
+  run. The loop did not start within the run. Whether the watchdog (about 200 us)
+  restarts it was not run, so this case stands open in signoff/pending.
+
+### S1, filter capacitor across the thermistor
+
+With 100 pF across the thermistor alone, M moved by 8.7e-6 against the base run,
+which is within the record's resolution. The reading 0.3 % low of the failing case
+does not appear at 100 pF, because R_th C is only 0.22 us at rth_ratio 0.55 against a
+5.5 us packet. 100 pF on each of the four sense pins moved M by 1.4e-4 (0.014 % of
+full scale), which is about a third of the sense-node loading budget. So the pin
+capacitance, not a capacitor across the thermistor, is what the limit of about
+100 pF per sense pin has to hold, and at tt that limit keeps the shift inside the
+ratio budget. Larger capacitors were not run.
+
+### S2, large inputs and open or shorted elements
+
+- **Re-arm rule.** Every run accepted exactly one comparator edge per selector step,
+  also where the kick outlasts the raw hold (1.6 to 1.8 raw crossings per step at
+  rth_ratio 10 and with an open element). No case triggered the watchdog.
+- **rth_ratio 3 and 10.** The loop kept one edge a step in both runs. M read
+  2.99626 (0.12 % of reading low) and 9.9407 (0.59 % low). At rth_ratio 10 the
+  offset packet also dropped from 3.269 to 3.228 us, because the mid node of the
+  string sits at 2 V. The host reports both as ok, since the architecture's fault
+  rule only looks at the reference window.
+- **Open thermistor.** The excitation stops in both resistors, so the reference pair
+  reads its offset (T_ref - T_off 6.1 ns, 0.0015 of the trimmed span) and the
+  thermistor pair sees the mirror's compliance. Each thermistor packet took 68.2 us,
+  16.2 times the trimmed span, and an OUT half-period (two packets) 136.4 us. The
+  host classed it as open_thermistor, as the rule says.
+- **Open reference.** Each reference packet took 68.5 us (16.3 times the trimmed
+  span), the thermistor pair read its offset, and the host classed it as
+  open_reference.
+- **Shorted thermistor.** M read 0.00159 and the host classed it as
+  short_thermistor.
+- **Shorted reference.** T_ref - T_off fell to 6.4 ns, 0.0016 of the trimmed span,
+  while the thermistor kept 0.553 of it (0.5507 of the base run's span). The rule of
+  the architecture has no class for this. It can be told apart from an open
+  thermistor because the excitation still flows through the thermistor, so the host
+  now classes a reference span under 0.02 of its trimmed value with a thermistor span
+  of 0.02 to 4 as short_reference. Both spans near zero stay invalid_reference,
+  since no excitation and two shorted elements look the same.
+- **Zero of a shorted element.** A shorted element reads 6.1 to 6.4 ns above the
+  offset phase in all three runs, so a zero input in the reference or thermistor
+  phase reads 0.16 % of full scale above the offset phase. This is close to the
+  ratio error of 0.138 % at tt and rth_ratio 0.1 in signoff/pending.
+- **First packet after RSTN.** The first OUT edge after RSTN comes one
+  thermistor-sized packet late (5.0 us at rth_ratio 0.55, 14.9 us at 3, 43.1 us at
+  10 and 69.1 us with an open thermistor). It is still under the watchdog time, and
+  the host skips it.
+
+### S3, watchdog restart
+
+The hold capacitors were emptied at 150 us, in the first reference phase. The last
+comparator edge came at 147.8 us, the watchdog restarted the loop 191.0 us later at
+338.8 us, and OUT, which had last changed at 140.6 us, showed a gap of 198.2 us
+ending in an edge at the restart, because the cleared sequencer hands OUT to CMP. The
+first crossing came 8.4 us after the restart, and a whole cycle followed from
+347.2 us. The host found the gap, discarded the interrupted cycle and decoded the
+cycle after the restart: M = 0.550704 against 0.550693 without the stall, within the
+record's resolution. The first offset phase after the restart settled inside the
+host's skip of 8 packets at tt. The architecture's rule held.
+
+The host takes a half-period of at least 150 us (the shortest watchdog time is 162 us
+at the corners) as a restart when an offset run follows it directly or after one
+shorter half-period, the preset. An open element's double packet can be as long,
+but it closes a whole reference and thermistor run of N_p half-periods and so is
+not taken. A restart with no whole cycle after it fails as too short.
+
+### R1 at M = 3
+
+At rth_ratio 3 every selector step had exactly one accepted comparator edge, with
+1.02 raw crossings per step, so R1 holds at M = 3 at tt. The other corners were not
+run.
