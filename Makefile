@@ -34,19 +34,27 @@ $(GDS): layout/isrc.py
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PYTHON) layout/isrc.py; \
 	  status=$$?; rm -rf $$tmp; exit $$status
 
+# The datasheet's curves, from the model sweeps and a signoff run's values.csv:
+# make plots VALUES=build/signoff/igualperiod/spec/values.csv
+VALUES ?= build/signoff/igualperiod/spec/values.csv
+
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plot_results.py build/model/linearity.txt build/model/resolution.txt $(VALUES) doc
+
 doc/isrc_layout.png: $(GDS) layout/plot.py
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_PYTHON) layout/plot.py $(GDS) $@; \
 	  status=$$?; rm -rf $$tmp; exit $$status
 
 # MAIN JOB
-# The whole circuit at one corner, three phases in MODE 01, decoded as the host does.
+# The whole circuit at one corner in MODE 01, four phases, decoded as the host does.
 # A run takes several CPU minutes, so the sequencer's phase reports are shown as
 # they come, and the packet times and M are printed at the end.
 SIM_OUT := build/sim
 FIGURES := (t_off_us|t_ref_us|t_x_us|\bm|ratio_error_fs_pct)=[^,]*
 
 sim: build
-	@echo "top at $(CORNER), rth_ratio $(RTH): about 25 CPU minutes, phase reports follow"
+	@echo "top at $(CORNER), rth_ratio $(RTH): about 20 CPU minutes, phase reports follow"
 	@rm -rf $(SIM_OUT); mkdir -p $(SIM_OUT); \
 	$(SIGNOFF) sim $(CONFIG) top --corner $(CORNER) --at rth_ratio=$(RTH) \
 	  --out $(SIM_OUT)/run > $(SIM_OUT)/signoff.txt 2>&1 & pid=$$!; \

@@ -28,83 +28,98 @@ REFP REFN NTCP NTCN ──► selector (TGs, C_s, 2 x C_o) ──► VG ─► i
 
 ## Results
 
-Every figure below comes from run C, the whole of `.ci/run` (pytest, then `signoff
-run` on each configuration) on commit 9cf4406 in a clean clone with an empty HOME on
-2026-12-22. The circuit of that commit is the one here: later commits changed only
-comments, the pending list and documents. In the whole-circuit rows every block is a
-schematic with junction areas and estimated wire loads, except the isrc core, which
-is the extracted layout (capacitance only). The isrc rows are on the extracted core
-alone. Pending rows are those of `signoff/pending`.
+Every figure below comes from run D, the whole of `.ci/run` (pytest, then `signoff
+run` on each configuration) on commit a0664cf in a clean clone with an empty HOME on
+2026-12-22, which ended in SIGNOFF OPEN with exit 0. In the whole-circuit rows every
+block is a schematic with junction areas and estimated wire loads, except the isrc
+core, which is the extracted layout (capacitance only). Model rows come from the
+model with its parameters from that corner's block simulations. Pending rows are
+those of `signoff/pending`. The datasheet holds the same table.
 
 | row | limit | figure (tt / slow_cold / fast_hot) | source | state |
 |---|---|---|---|---|
-| function_tt: ratio error at 110 mV | 1 % FS | 0.070 % | schematic, extracted isrc core | met |
-| function: the same, every corner | 1 % FS | 0.070 / 0.195 / 0.118 % | schematic, extracted isrc core | met |
-| ratio_error at 20 mV | 0.1 % FS | 0.138 / 0.366 / 0.209 % | schematic, extracted isrc core | pending |
-| ratio_error at 110 mV | 0.1 % FS | 0.070 / 0.195 / 0.118 % | schematic, extracted isrc core | pending |
-| ratio_error at 200 mV | 0.1 % FS | 0.0001 / 0.022 / 0.034 % | schematic, extracted isrc core | pending |
-| ratio_error_stretch | 0.025 % FS | 0.366 % worst | schematic, extracted isrc core | stretch, missed |
-| resolution | 5 uV rms | not built | model | pending |
-| ota_noise_10k | 30 nV/rtHz | 17.9 to 26.2 over the corners | schematic | met |
-| ota_noise_10 | 300 nV/rtHz | 195.6 to 266.8 over the corners | schematic | met |
+| function_tt: ratio error at 110 mV | 1 % FS | 0.0002 % | schematic, extracted isrc core | met |
+| function: the same, every corner | 1 % FS | 0.0002 / 0.0014 / 0.0089 % | schematic, extracted isrc core | met |
+| ratio_error at 20 mV | 0.1 % FS | 0.0007 / 0.0014 / 0.0042 % | schematic, extracted isrc core | met |
+| ratio_error at 110 mV | 0.1 % FS | 0.0002 / 0.0014 / 0.0089 % | schematic, extracted isrc core | met |
+| ratio_error at 200 mV | 0.1 % FS | 0.0009 / 0.0006 / 0.0035 % | schematic, extracted isrc core | met |
+| ratio_error_stretch | 0.025 % FS | 0.0089 % worst | schematic, extracted isrc core | stretch, met |
+| resolution | 5 uV rms | 27.4 / 26.8 / 27.2 uV | model | pending |
+| resolution_stretch | 2 uV rms | 27.4 uV worst | model | stretch, missed |
+| ota_noise_10k | 30 nV/rtHz | 21.8 / 17.9 / 26.2 | schematic | met |
+| ota_noise_10 | 300 nV/rtHz | 228.6 / 195.6 / 266.8 | schematic | met |
 | isrc_mismatch | 500 ppm | 641 / 1,505 / 2,188 ppm | extracted isrc core | pending |
 | isrc_mismatch_mc | 500 ppm | no value: 9 of the 30 samples stopped on a time step of 1.25e-19 s | extracted isrc core | pending |
 | iint_trim | 5 % | 0.27 / 0.89 / 0.74 % | schematic, extracted isrc core | met |
-| pm_integrator | 55 degree | 74.2 to 74.7 over the corners | schematic | met |
-| pm_bias | 55 degree | 85.5 to 86.6 over the corners | schematic | met |
-| supply_current | 100 uA | 81.4 uA | schematic, extracted isrc core | met |
-| startup | 1000 us | 55.0 / 79.5 / 89.9 us | schematic, extracted isrc core | met |
-| model_agreement | 200 ppm FS | not built | model and transistors | pending |
+| pm_integrator | 55 degree | 74.7 / 74.7 / 74.2 | schematic | met |
+| pm_bias | 55 degree | 86.0 / 86.4 / 85.5 (worst of codes 0 and 31) | schematic | met |
+| supply_current | 100 uA | 81.5 uA | schematic, extracted isrc core | met |
+| startup | 1000 us | 55.0 / 79.5 / 66.5 us | schematic, extracted isrc core | met |
+| model_agreement | 200 ppm FS | 451 / 401 / 908 ppm | model and transistors | pending |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
-| flow rows | | not built | | pending |
+| flow_violations | 0 | 0 | routed sequencer, stock OpenROAD flow | met |
+| flow setup and hold slack, slow corner | 0 ns | 0.305 and 0.310 ns | routed sequencer, 5 % derate | met |
+| flow setup and hold slack, fast corner | 0 ns | 1.286 and 0.127 ns | routed sequencer, 5 % derate | met |
 | one_edge_per_step (project) | exactly 1 | 1 at every corner | schematic, extracted isrc core | met |
-| first_phase_settled (project) | 8 packets | 1 / 8 / 11 | schematic, extracted isrc core | pending |
-| blanking_window (project) | 0.8 to 1.8 us | 1.154 to 1.188 over the corners | schematic | met |
+| first_phase_settled (project) | 8 packets | 1 / 8 / 3 | schematic, extracted isrc core | met |
+| blanking_window (project) | 0.8 to 1.8 us | 1.178 / 1.188 / 1.154 | schematic | met |
 | long_kick (project) | 0 false edges | 0 | schematic | met |
-| hysteresis (project) | 5 to 20 mV | 9.71 to 10.20 over the corners | schematic | met |
+| hysteresis (project) | 5 to 20 mV | 9.87 / 9.71 / 10.20 | schematic | met |
 | raw_hold (project) | exactly 1 | 1 at every corner | schematic | met |
-| hold_switch_first (project) | 3 ns | 5.7 to 7.9 over the corners | extracted isrc core | met |
+| hold_switch_first (project) | 3 ns | 6.7 / 7.9 / 5.7 | extracted isrc core | met |
 | slot_spread (project) | 100 ppm | 484 / 903 / 966 ppm | extracted isrc core | pending |
-| pm_vpark (project) | 55 degree | 90.9 to 91.0 over the corners | schematic | met |
-| restart_preset (project) | 5 us | 2.68 to 3.81 over the corners | extracted isrc core | met |
-| isrc: DRC, LVS, extraction | 0 errors, match | 0 errors, LVS match, both planted faults caught | drawn isrc core | met |
+| pm_vpark (project) | 55 degree | 90.9 / 91.0 / 90.9 | schematic | met |
+| restart_preset (project) | 5 us | 3.52 / 2.68 / 3.81 | extracted isrc core | met |
+| isrc: DRC, LVS, extraction | 0 errors, match | 0 errors, LVS match | drawn isrc core | met |
+| planted faults | caught | sequencer parity, hold switch with its path, dummy on the wrong node: all caught | | met |
 
 Supply current at tt is the top run's average on VDD from the release of RSTN, with
-the 50 uA excitation included.
+the 50 uA excitation included. The planted fault that is to move a model figure is
+not entered yet, because the resolution row misses without it (`signoff/pending`).
 
-Run time: run C took 40 minutes on 8 cores (signoff's spec group 2,281 s). It exited
-1 because first_phase_settled was not yet in `signoff/pending`. The CI run of commit
-58129e8, with that row pending, passed in 2,875 s (48 minutes).
+Run time: run D took 58 minutes on 8 cores (signoff's spec group 3,284 s), close to
+the 60 minutes allowed. The whole-circuit decks now run four phases, and the model
+check adds one whole-circuit run at each corner.
 
 ## Status
 
-Every block is on transistors, and the isrc core is drawn, extracted and simulated
-back in the whole circuit at the three corners. The function rows hold at every
-corner. The ratio error is over its limit at the corners, because the held current
-still moves 480 to 970 ppm with the slot length, and the source's up/down mismatch
-is over its limit for the same reason. Both stand in `signoff/pending` with their
-best figures and the three attempts made on the source. The design failures met so
-far are in `doc/notes.md`, and the design review's findings in
-`doc/design_review.rst`.
+Every block is on transistors, the isrc core is drawn, extracted and simulated back
+in the whole circuit at the three corners, and the sequencer goes through the stock
+OpenROAD flow. The ratio error is within 0.009 % of full scale at every corner, inside
+the stretch limit. Open, with their best figures in `signoff/pending`:
+
+- the current source's up/down mismatch and its slot-length spread (three attempts
+  recorded), and the mismatch run, whose samples stop numerically;
+- the resolution, which the model puts at 27 uV rms because of 1/f noise in the
+  converter's I_ref and core mirrors (first figure, no redesign yet);
+- the model's agreement with the transistors, which its sense-loading term spoils;
+- start-up variant 3, with RSTN high before the supply ramp.
+
+The design failures met so far are in `doc/notes.md`, and the design review's
+findings in `doc/design_review.rst`.
 
 ## Setting up and running
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (d_cosim, ivlng),
-Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy, and
+Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD, Yosys and the
+OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3.11 with numpy, and
 `signoff`, the project's sign-off tool. `signoff` judges every row of the
 specification over the corners; only a run whose last line is `SIGNOFF PASS` is signed
 off. A run that ends in `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
 
-The whole circuit at the typical corner, three phases in MODE 01, decoded as the host
-does (prints the three mean packet times and M):
+The whole circuit at the typical corner in MODE 01, the start-up offset phase and a
+whole cycle after it, decoded as the host does (prints the three mean packet times and M):
 
     python3 -m pip install -e ".[test]" && make sim
 
-The tests (pytest, then `signoff run` on `signoff/igualperiod.toml`, whole):
+The tests (pytest, then `signoff run` on every configuration in `signoff/`, whole):
 
     make test
 
 `make bench BENCH=isrc CORNER=slow_cold` runs one bench at one corner while designing.
+Outside CI, `make model-sweeps`, `make review-cases`, `make startup-cases` and
+`make crossings` run the longer records and the design review's cases, and
+`make flow` runs the sequencer's flow on its own.
 
 ## Layout of the project
 
@@ -113,7 +128,8 @@ The tests (pytest, then `signoff run` on `signoff/igualperiod.toml`, whole):
 | cells/ | one hand-written SPICE subcircuit a block; `igualperiod.spice` is the top level |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench |
-| igualperiod/ | host decoder, trim, bench readers (Python) |
+| igualperiod/ | host decoder, trim, model of errors and noise, bench scripts (Python) |
+| flow/ | configuration, constraints and script of the sequencer's stock OpenROAD flow |
 | layout/ | KLayout Python script that draws the isrc core from the kit's PCells, and its plot |
 | crossings/ | corner crossings for the blocks' short benches, run outside CI by `make crossings` |
 | tests/ | pytest, with cases written here in tests/cases and planted faults in tests/faults |

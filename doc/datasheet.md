@@ -36,10 +36,6 @@ offset phase by its shorter half-period and counts N_p packets from there. The h
 skips eight packets after each boundary and, in the product, averages over exactly
 100 ms.
 
-The reference is valid when T_ref - T_off lies within 0.8 to 1.25 of its trimmed
-value. Below that window with a long T_x means an open thermistor, above it an open
-reference, and a valid reference with M near 0 a shorted thermistor.
-
 A watchdog in the comparator restarts the loop after about 200 us without an edge
 (162 to 205 us over the corners, comparator bench). The restart presets the hold
 capacitors for about 7 us and starts a new offset phase, so the host must discard
@@ -110,5 +106,68 @@ The resolution row stands open.
 
 ## Results
 
-The figures of every specification row, with their corner, source and run, are in
-the results table of the README, which is the one table of results.
+The figures come from run D, the whole of `.ci/run` on commit a0664cf in a clean
+clone on 2026-12-22. In the whole-circuit rows every block is a schematic with
+junction areas and estimated wire loads, and the isrc core is the extracted layout
+(capacitance only). Model rows come from the model with parameters from that corner's
+block simulations. Rows marked pending are open, with their reasons in
+`signoff/pending`. The README holds the same table.
+
+| row | limit | figure (tt / slow_cold / fast_hot) | source | state |
+|---|---|---|---|---|
+| function_tt: ratio error at 110 mV | 1 % FS | 0.0002 % | schematic, extracted isrc core | met |
+| function: the same, every corner | 1 % FS | 0.0002 / 0.0014 / 0.0089 % | schematic, extracted isrc core | met |
+| ratio_error at 20 mV | 0.1 % FS | 0.0007 / 0.0014 / 0.0042 % | schematic, extracted isrc core | met |
+| ratio_error at 110 mV | 0.1 % FS | 0.0002 / 0.0014 / 0.0089 % | schematic, extracted isrc core | met |
+| ratio_error at 200 mV | 0.1 % FS | 0.0009 / 0.0006 / 0.0035 % | schematic, extracted isrc core | met |
+| ratio_error_stretch | 0.025 % FS | 0.0089 % worst | schematic, extracted isrc core | stretch, met |
+| resolution | 5 uV rms | 27.4 / 26.8 / 27.2 uV | model | pending |
+| resolution_stretch | 2 uV rms | 27.4 uV worst | model | stretch, missed |
+| ota_noise_10k | 30 nV/rtHz | 21.8 / 17.9 / 26.2 | schematic | met |
+| ota_noise_10 | 300 nV/rtHz | 228.6 / 195.6 / 266.8 | schematic | met |
+| isrc_mismatch | 500 ppm | 641 / 1,505 / 2,188 ppm | extracted isrc core | pending |
+| isrc_mismatch_mc | 500 ppm | no value: 9 of the 30 samples stopped on a time step of 1.25e-19 s | extracted isrc core | pending |
+| iint_trim | 5 % | 0.27 / 0.89 / 0.74 % | schematic, extracted isrc core | met |
+| pm_integrator | 55 degree | 74.7 / 74.7 / 74.2 | schematic | met |
+| pm_bias | 55 degree | 86.0 / 86.4 / 85.5 (worst of codes 0 and 31) | schematic | met |
+| supply_current | 100 uA | 81.5 uA | schematic, extracted isrc core | met |
+| startup | 1000 us | 55.0 / 79.5 / 66.5 us | schematic, extracted isrc core | met |
+| model_agreement | 200 ppm FS | 451 / 401 / 908 ppm | model and transistors | pending |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
+| flow_violations | 0 | 0 | routed sequencer, stock OpenROAD flow | met |
+| flow setup and hold slack, slow corner | 0 ns | 0.305 and 0.310 ns | routed sequencer, 5 % derate | met |
+| flow setup and hold slack, fast corner | 0 ns | 1.286 and 0.127 ns | routed sequencer, 5 % derate | met |
+| one_edge_per_step (project) | exactly 1 | 1 at every corner | schematic, extracted isrc core | met |
+| first_phase_settled (project) | 8 packets | 1 / 8 / 3 | schematic, extracted isrc core | met |
+| blanking_window (project) | 0.8 to 1.8 us | 1.178 / 1.188 / 1.154 | schematic | met |
+| long_kick (project) | 0 false edges | 0 | schematic | met |
+| hysteresis (project) | 5 to 20 mV | 9.87 / 9.71 / 10.20 | schematic | met |
+| raw_hold (project) | exactly 1 | 1 at every corner | schematic | met |
+| hold_switch_first (project) | 3 ns | 6.7 / 7.9 / 5.7 | extracted isrc core | met |
+| slot_spread (project) | 100 ppm | 484 / 903 / 966 ppm | extracted isrc core | pending |
+| pm_vpark (project) | 55 degree | 90.9 / 91.0 / 90.9 | schematic | met |
+| restart_preset (project) | 5 us | 3.52 / 2.68 / 3.81 | extracted isrc core | met |
+| isrc: DRC, LVS, extraction | 0 errors, match | 0 errors, LVS match | drawn isrc core | met |
+| planted faults | caught | sequencer parity, hold switch with its path, dummy on the wrong node: all caught | | met |
+
+The isrc core measures 190.00 x 112.82 um (21,436 um2), drawn from the kit's PCells
+by `layout/isrc.py`.
+
+![isrc core layout](isrc_layout.png)
+
+## Curves
+
+The curves are drawn by `make plots` from `make model-sweeps CORNER=tt` (the model
+with parameters from the tt block simulations, on commit a0664cf) and from the
+values of run D.
+
+![ratio error against M](ratio_error.png)
+
+The model's line is almost entirely its sense-loading term, which the transistor
+points do not show. This is the open model_agreement row. The transistor points are
+the magnitudes that the ratio_error row judges.
+
+![resolution against the phase window](resolution.png)
+
+With every term the model estimate sits near 30 uV at every window, set by the bias
+mirrors' 1/f noise. Without that term it falls below 5 uV from a 20 ms window on.

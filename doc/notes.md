@@ -300,6 +300,22 @@ the fitted charge, at tt unless stated.
   loading moves M by about 5 ppm in the transistors. The reason the term does not
   appear was not found, and model_agreement stays open.
 
+### Model sweeps
+
+`make model-sweeps CORNER=tt` on commit a0664cf (model with the tt block
+simulations), outside CI. The target exits 1 because the 100 ms resolution point is
+over 5 uV.
+
+- Linearity: the model's ratio error is 288 ppm of full scale at M = 0.1, peaks at
+  502 ppm near M = 0.35, is 449 ppm at 0.55 and 0 at 1.0. Above full scale the
+  reading stays monotonic, -1,647 ppm at M = 2 and -3,604 ppm at M = 3. Nearly all of
+  it is the sense-loading term of the note above, so it overstates the transistors.
+- Mains, 1 mV peak on the thermistor wires: 50 Hz leaves 0.043 uV (84 dB) and 60 Hz
+  0.044 uV (84 dB) in a 100 ms window, against 36 to 66 uV at 45, 55 and 65 Hz.
+- Resolution against the window: 39.5, 34.1, 29.6, 33.3 and 33.8 uV rms without mains
+  at 10, 20, 50, 100 and 140 ms, and 5.4, 3.9, 2.4, 1.6 and 1.3 uV without the bias
+  noise as well.
+
 ## Review cases
 
 The design review's open cases S1 to S3 and R1 at M = 3 were run once with
@@ -348,6 +364,10 @@ design review's six start-up variants, with settling judged on whole turns:
   gave only two OUT edges, both during the ramp, and none in the rest of the 160 us
   run. The loop did not start within the run. Whether the watchdog (about 200 us)
   restarts it was not run, so this case stands open in signoff/pending.
+- Variants 4 and 5 (a 2 us RSTN pulse in an up and in a down sub-period) settled
+  2.8 and 15.2 us after the pulse, 1 and 5 offset packets after it.
+- Variant 6 (a forced stall of every copy cell) was ended by the watchdog and
+  settled 198.7 us after the stall, 1 offset packet after the restart.
 
 ### S1, filter capacitor across the thermistor
 
