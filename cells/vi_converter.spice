@@ -46,37 +46,29 @@ XMIN4 bypass4 TRIM4 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u
 
 * PMOS MIRROR
 * Every branch is built of 1 uA units: 5 in the core, 50 for IEXC and 1 for the NMOS
-* side. The units are 12/16u, sixteen times the area of a 3/4u unit, because their
-* 1/f noise reaches T_off through the pedestal, which follows VBG and not I_int. The cascode gate y sits I_core*R_c below the mirror gate x, so the units
+* side. The cascode gate y sits I_core*R_c below the mirror gate x, so the units
 * see about 0.35 V of V_SD in every branch.
 XRC x y VSS rppd w=0.5u l=117.8u   $ R_c 60 kohm, 0.3 V at 5 uA
 XMCC x y pc VDD sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ core cascode, 5 uA
-XMPC pc x VDD VDD sg13_hv_pmos w=60u l=16u ng=5 as=13.7p ad=13.7p ps=81.1u pd=81.1u   $ five 1 uA fingers of 12/16u, large for low 1/f noise
+XMPC pc x VDD VDD sg13_hv_pmos w=15u l=4u ng=5 as=3.42p ad=3.42p ps=20.28u pd=20.28u   $ five 1 uA fingers of 3/4u, V_SG about 0.96 V at tt
 
 * IEXC OUTPUT
 XMCE IEXC y pe VDD sg13_hv_pmos w=200u l=1u as=68p ad=68p ps=400.7u pd=400.7u   $ ten core cascodes, same current density
-XMPE pe x VDD VDD sg13_hv_pmos w=600u l=16u ng=50 as=118.6p ad=114p ps=703u pd=676u   $ fifty 1 uA fingers of 12/16u
+XMPE pe x VDD VDD sg13_hv_pmos w=150u l=4u ng=50 as=29.64p ad=28.5p ps=175.76u pd=169.0u   $ fifty 1 uA fingers of 3/4u
 
 * NMOS REFERENCE BRANCH
 * One PMOS unit feeds two NMOS units through a self-biased cascode. The gate n sits
 * I*R_n above m and biases every NMOS cascode.
 XMCR n y pr VDD sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ cascode at the core density
-XMPR pr x VDD VDD sg13_hv_pmos w=12u l=16u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ one unit
+XMPR pr x VDD VDD sg13_hv_pmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XRN1 n nr VSS rppd w=0.5u l=216.3u   $ R_n 220 kohm, 0.22 V at 1 uA
 XRN2 nr m VSS rppd w=0.5u l=216.3u
 XMCN m n nd VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ cascode, weak inversion
 XMND nd m VSS VSS sg13_hv_nmos w=4u l=8u ng=2 as=1.52p ad=0.76p ps=9.52u pd=4.76u   $ two 0.5 uA fingers of 2/8u, V_GS about 0.79 V at tt
 
-* I_REF BRANCH
-* I_ref has a branch of its own, because the copy cells hold its 1/f noise and it
-* does not cancel in the pedestal. Every device is 64 times the area of its unit.
-XMCR2 mr y pr2 VDD sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ cascode at the core density
-XMPR2 pr2 x VDD VDD sg13_hv_pmos w=24u l=32u as=8.16p ad=8.16p ps=48.68u pd=48.68u   $ 1 uA
-XMNDR mr mr VSS VSS sg13_hv_nmos w=32u l=64u as=10.88p ad=10.88p ps=64.68u pd=64.68u   $ diode, 1 uA
-
 * SUNK OUTPUTS
-XMCREF IREF n nref VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ 0.5 uA, cascode on the NMOS side's n
-XMNREF1 nref mr VSS VSS sg13_hv_nmos w=16u l=64u as=5.44p ad=5.44p ps=32.68u pd=32.68u   $ half of XMNDR, 64 times the area of a 2/8u unit
+XMCREF IREF n nref VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ 0.5 uA
+XMNREF1 nref m VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCOTA IBIAS_OTA n nota VSS sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ 2 uA
 XMNOTA nota m VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.28p ad=1.52p ps=14.28u pd=9.52u   $ four 0.5 uA fingers of 2/8u
 XMCCMP IBIAS_CMP n ncmp VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ 1 uA
@@ -101,7 +93,6 @@ XW3 x VSS cparasitic C=5f
 XW4 y VSS cparasitic C=5f
 XW5 n VSS cparasitic C=5f
 XW6 m VSS cparasitic C=5f
-XW9 mr VSS cparasitic C=5f
 XW7 IEXC VSS cparasitic C=5f
 XW8 r1 VSS cparasitic C=5f
 

@@ -291,17 +291,7 @@ the fitted charge, at tt unless stated.
   run of the converter (0.5 to 2 Hz, relative noise of I_ref) ranks XMPR, XMNREF1,
   XMND and XMPC first, with 68, 53, 38 and 30 ppm rms. In the model, the I_ref
   mirror's own noise cut eightfold and the core's fourfold give 4.4 uV, which means
-  about 64 and 16 times the gate area. The converter now has an I_ref branch of its
-  own (XMPR2, XMNDR, XMNREF1 at 64 times the area of their units) and PMOS mirror
-  units of 12/16u (16 times), and the model bench gives 4.56, 4.46 and 4.79 uV at
-  tt, slow_cold and fast_hot (`signoff sim signoff/igualperiod.toml model --corner C`
-  on the changed tree). pm_bias stayed at 85.8 degrees at tt, I_ref fell 2 % to
-  489.6 nA, which the trim takes up, and the isrc bench at tt moved to 511 ppm of
-  mismatch and 384 ppm of slot spread.
-- **Planted fault crashes the isrc deck.** With the I_ref branch's PMOS unit drawn at
-  3/4u, the isrc deck inside the model bench stops on a time step near vbg at tt, as
-  it did for a quarter-area XMNREF1 before the redesign. The bench fails, but not
-  through resolution_uv, so no fault entry was made.
+  about 64 and 16 times the gate area. That redesign was not made.
 - **Sense loading in the model, not in the transistors.** The model's ratio error at
   tt and rth_ratio 0.55 is +449 ppm of full scale, nearly all from its sense-loading
   term, in which C_s carries about 0.27 % of the element current past R_ref and
