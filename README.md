@@ -91,7 +91,8 @@ the stretch limit. Open, with their best figures in `signoff/pending`:
 - the current source's up/down mismatch and its slot-length spread (three attempts
   recorded), and the mismatch run, whose samples stop numerically;
 - the resolution, which the model puts at 27 uV rms because of 1/f noise in the
-  converter's I_ref and core mirrors (first figure, no redesign yet);
+  converter's I_ref and core mirrors (a quieter converter met it in the model but
+  made the current source's decks stop, so it was reverted);
 - the model's agreement with the transistors, which its sense-loading term spoils;
 - start-up variant 3, with RSTN high before the supply ramp.
 

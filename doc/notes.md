@@ -291,7 +291,18 @@ the fitted charge, at tt unless stated.
   run of the converter (0.5 to 2 Hz, relative noise of I_ref) ranks XMPR, XMNREF1,
   XMND and XMPC first, with 68, 53, 38 and 30 ppm rms. In the model, the I_ref
   mirror's own noise cut eightfold and the core's fourfold give 4.4 uV, which means
-  about 64 and 16 times the gate area. That redesign was not made.
+  about 64 and 16 times the gate area.
+- **Quiet converter stops the current source's decks.** As a first attempt, the
+  converter got an I_ref branch of its own (PMOS unit 24/32u, NMOS diode 32/64u,
+  XMNREF1 16/64u, 64 times the area of their units) and PMOS mirror units of 12/16u
+  (16 times). The model bench gave 4.56, 4.46 and 4.79 uV at tt, slow_cold and
+  fast_hot (`signoff sim signoff/igualperiod.toml model --corner C` on that tree),
+  and pm_bias stayed at 85.3 to 86.4 degrees. In the CI run of commit 720210a,
+  though, the top deck at tt and rth_ratio 0.1, the isrc deck at fast_hot, the trim
+  at tt and 13 of the 30 mismatch samples stopped on a time step of 1.25e-19 s near
+  vbg, the same failure as in the earlier isrc attempts, so the change was reverted.
+  The isrc decks' sensitivity to small changes of I_ref must be mended before the
+  converter can be made quieter.
 - **Sense loading in the model, not in the transistors.** The model's ratio error at
   tt and rth_ratio 0.55 is +449 ppm of full scale, nearly all from its sense-loading
   term, in which C_s carries about 0.27 % of the element current past R_ref and
