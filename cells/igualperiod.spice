@@ -12,7 +12,7 @@ XVI VBG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EXC IREF IBOTA IBCMP IBISRC VDD VSS vi_con
 * REFERENCE BUS
 * Each pedestal unit takes about 1 pC from VBG at every edge. The bus carries its
 * own 5 pF, so the kick seen by the OTA and the comparator stays near 0.1 V.
-XCVBG VBG VSS cap_cmim w=57.74u l=57.74u
+XCVBG VBG VSS cap_cmim w=57.74u l=57.74u                                                          $ 5 pF
 
 * MODULATOR
 XSEL REFP REFN NTCP NTCN VBG VG HREFP HREFN HNTCP HNTCN HOA HOB VDD VSS selector

@@ -164,14 +164,14 @@ XW28 D1R VSS cparasitic C=2f
 
 .subckt isrc_control_inv A Y VDD VSS
 XN Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                    $ drives a few switch gates and an RC
-XP Y A VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP Y A VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                       $ twice the NMOS for balanced edges
 .ends isrc_control_inv
 
 .subckt isrc_control_nand A B Y VDD VSS
 XNA Y A NM VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u                      $ series pair at twice the inverter's width
-XNB NM B VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPA Y A VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPB Y B VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNB NM B VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u                    $ as XNA
+XPA Y A VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                      $ parallel pair at the inverter's PMOS size
+XPB Y B VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                      $ as XPA
 XW1 NM VSS cparasitic C=1f
 .ends isrc_control_nand
 

@@ -56,11 +56,12 @@ then the code from R_t = R0 * (0.84 + 0.01 * code) and a confirmation run
 ## Host decoding
 
 The copy cells calibrate in alternate down slots, so the offset packets repeat with a
-period of four (3.245, 3.305, 3.275 and 3.275 us at tt). The host averages whole
+period of four (3.245, 3.305, 3.275 and 3.275 us at tt in the whole circuit, from
+`signoff sim signoff/igualperiod.toml top --corner tt` on commit 0d74490). The host averages whole
 turns of four packets, which in the product's 100 ms windows happens by itself. The
 first offset phase after RSTN or a watchdog restart opens with the start-up and is
 still settling at the corners (the offset packet rises by 7 % over its first 14
-packets at slow_cold), so the host takes T_off from an offset phase that follows a
+packets at slow_cold in the startup bench on commit a0664cf), so the host takes T_off from an offset phase that follows a
 thermistor phase. A frame cut by a watchdog restart is found by its gap of more than
 150 us and discarded.
 
@@ -78,16 +79,17 @@ value. The host classes the elements as follows.
 ## Application limits
 
 - Each sense pin may carry about 100 pF. With 100 pF across the thermistor alone M
-  moved by 8.7e-6, and with 100 pF on every sense pin by 1.4e-4 (whole circuit at tt,
-  `make review-cases`). Larger filter capacitors were not simulated.
+  moved by 8.7e-6, and with 100 pF on every sense pin by 1.4e-4 (whole circuit on the
+  schematic with the extracted isrc core, `make review-cases` at tt). Larger filter capacitors were not simulated.
 - VBG may have up to 2 kohm of source resistance. No current that switches with the
   comparator flows through it, because idle copy cells park on the VPARK buffer.
 - RSTN must stay low for 40 us after VDD and for 5 us at any later reset, and MODE
   changes only while RSTN is low. The sequencer's timing of the release of RSTN and
   RESTART rests on these (flow bench, recovery and removal).
 - Inputs up to M = 3 keep the loop monotonic and unclipped. At M = 3 the whole
-  circuit reads 0.12 % of reading low, and at M = 10 0.59 % low with one comparator
-  edge per step (`make review-cases`, tt).
+  circuit (schematic, extracted isrc core) reads 0.025 % of reading low, and at
+  M = 10 0.46 % low with one comparator edge per step (`make review-cases` at tt,
+  decoded by the host that averages whole turns).
 - OUT drives up to 5 pF, the load of every whole-circuit bench.
 
 ## Noise
@@ -98,10 +100,11 @@ comparator's input noise from .noise, kT/C of C_s and of the 5 pF hold capacitor
 through the degenerated copy cells, the relative noise of I_ref and I_exc from .noise
 of the bias converter, and 16 MHz timer quantization, and it simulates product
 phases of 65,536 packets read in 100 ms windows with 1 mV of 50 and 60 Hz on the
-thermistor wires. At tt the model bench gives 27.4 uV rms per reading against the
-specification's 5 uV. Almost all of it is 1/f noise of the converter's own I_ref
+thermistor wires. At tt the model bench gives 27.4 uV rms per reading (run D)
+against the specification's 5 uV. Almost all of it is 1/f noise of the converter's own I_ref
 mirror and of its core mirror, which reaches T_off through the pedestal, because the
-pedestal charge follows VBG and not I_int. Without that term the model gives 1.6 uV.
+pedestal charge follows VBG and not I_int. Without that term the model gives 1.6 uV (`make model-sweeps CORNER=tt` on commit
+a0664cf).
 The resolution row stands open.
 
 ## Results
