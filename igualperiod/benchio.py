@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from igualperiod import host
 from igualperiod.host import RecordError
 
 PRINT_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -116,6 +117,14 @@ def settle_time(times, tolerance=0.01, tail=8):
         return times[0]
     last_bad = np.nonzero(outside)[0][-1]
     return times[last_bad + 1]
+
+
+def run_record(folder):
+    """OUT edges of a whole-circuit run from the release of RSTN, and its deck's parameters."""
+    deck = deck_params(folder / "run.sp")
+    times, levels = after_reset(*read_edge_dump(folder / "out_edges.txt"))
+    write_record(folder / "out_record.txt", times, levels, 0.5 * deck["vlogic"])
+    return host.read_record(folder / "out_record.txt").times, deck
 
 
 # DECK PARAMETERS

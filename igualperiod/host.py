@@ -369,7 +369,9 @@ def main(argv=None):
     failures = 0
     try:
         if args.run:
-            times, deck = run_record(Path(args.path))
+            # The bench modules import this one, so they are imported only here.
+            from igualperiod import benchio
+            times, deck = benchio.run_record(Path(args.path))
         else:
             times, deck = read_record(args.path).times, None
         reading = decode(times, args.packets, args.skip, delta_trimmed=delta_trimmed,
@@ -389,8 +391,9 @@ def main(argv=None):
             print(f"ratio_error_fs_pct = {abs(reading.m - deck['rth_ratio']) * 100:.4f}")
 
     if args.run:
+        from igualperiod import post
         try:
-            worst, raw = edges_per_step(Path(args.path))
+            worst, raw = post.edges_per_step(Path(args.path))
         except RecordError as problem:
             print(f"host: {problem}", file=sys.stderr)
             failures += 1
@@ -398,26 +401,6 @@ def main(argv=None):
             print(f"cmp_edges_per_step = {worst}")
             print(f"raw_edges_per_step = {raw:.4f}")
     return 1 if failures else 0
-
-
-def run_record(folder):
-    """OUT edges of a whole-circuit run from the release of RSTN, and its deck's parameters."""
-    from igualperiod import benchio
-
-    deck = benchio.deck_params(folder / "run.sp")
-    times, levels = benchio.after_reset(*benchio.read_edge_dump(folder / "out_edges.txt"))
-    benchio.write_record(folder / "out_record.txt", times, levels, 0.5 * deck["vlogic"])
-    return read_record(folder / "out_record.txt").times, deck
-
-
-def edges_per_step(folder):
-    """Worst accepted comparator edges per selector step, and raw crossings per step."""
-    from igualperiod import benchio, post
-
-    steps = benchio.read_times(folder / "step_edges.txt", "ts")
-    accepted = benchio.read_times(folder / "cmp_edges.txt", "tc")
-    raw = benchio.read_times(folder / "raw_edges.txt", "tr")
-    return post.worst_edges_per_step(accepted, steps), raw.size / (steps.size - 1)
 
 
 if __name__ == "__main__":

@@ -16,25 +16,27 @@ STARTUP_EVENT_S = {0: 0.0, 1: 0.0, 2: 0.0, 3: 0.0, 4: 152.5e-6, 5: 171.5e-6, 6: 
 # TOP
 
 def top(folder):
-    deck = benchio.deck_params(folder / "run.sp")
-    times, levels = benchio.after_reset(*benchio.read_edge_dump(folder / "out_edges.txt"))
-    benchio.write_record(folder / "out_record.txt", times, levels, 0.5 * deck["vlogic"])
-    record = host.read_record(folder / "out_record.txt")
-    result = host.decode(record.times, n_packets=PACKETS, skip=SKIP, from_reset=True,
+    times, deck = benchio.run_record(folder)
+    result = host.decode(times, n_packets=PACKETS, skip=SKIP, from_reset=True,
                          late_offset=True)
-
-    steps = benchio.read_times(folder / "step_edges.txt", "ts")
-    accepted = benchio.read_times(folder / "cmp_edges.txt", "tc")
-    raw = benchio.read_times(folder / "raw_edges.txt", "tr")
+    worst, raw_per_step = edges_per_step(folder)
     return {
         "t_off_us": result.t_off * 1e6,
         "t_ref_us": result.t_ref * 1e6,
         "t_x_us": result.t_x * 1e6,
         "m": result.m,
         "ratio_error_fs_pct": ratio_error_fs_pct(result.m, deck["rth_ratio"]),
-        "cmp_edges_per_step": worst_edges_per_step(accepted, steps),
-        "raw_edges_per_step": raw.size / (steps.size - 1),
+        "cmp_edges_per_step": worst,
+        "raw_edges_per_step": raw_per_step,
     }
+
+
+def edges_per_step(folder):
+    """Worst accepted comparator edges per selector step, and raw crossings per step."""
+    steps = benchio.read_times(folder / "step_edges.txt", "ts")
+    accepted = benchio.read_times(folder / "cmp_edges.txt", "tc")
+    raw = benchio.read_times(folder / "raw_edges.txt", "tr")
+    return worst_edges_per_step(accepted, steps), raw.size / (steps.size - 1)
 
 
 def ratio_error_fs_pct(m, rth_ratio):
