@@ -8,7 +8,7 @@ igualperiod startup: from the supply ramp to a settled offset-phase period
 .param variant=0
 .param rth_ratio=0.55
 .param rref=4k
-.csparam tstop={160u + (variant==4)*140u + (variant==5)*160u + (variant==6)*400u}
+.csparam tstop={160u + (variant==3)*400u + (variant==4)*140u + (variant==5)*160u + (variant==6)*400u}
 .include $ROOT/cells/igualperiod.spice
 .model igp_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 

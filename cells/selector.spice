@@ -30,7 +30,7 @@ XTNTCN NTCN BP ENTCN ENTCNB VDD VSS selector_tg
 XTOAH VBG BPA EOAH EOAHB VDD VSS selector_tg
 XTOBH VBG BPB EOBH EOBHB VDD VSS selector_tg
 XMOAL BPA EOAL VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ C_o to VSS, 0.8 pF settles in 2 ns
-XMOBL BPB EOBL VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOBL BPB EOBL VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as XMOAL
 
 * BREAK-BEFORE-MAKE
 * Every enable opens at once and closes only after its own slow inverter, so two
@@ -60,23 +60,23 @@ XMP A ENB B VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u    
 
 .subckt selector_inv A Y VDD VSS
 XMN Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
-XMP Y A VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP Y A VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ twice the NMOS for balanced edges
 .ends selector_inv
 
 .subckt selector_bbm S EN ENB VDD VSS
 
 * FAST AND SLOW COPIES
 XMN1 SB S VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ fast inverse
-XMP1 SB S VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP1 SB S VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ twice the NMOS for balanced edges
 XMN2 SD S VSS VSS sg13_hv_nmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u         $ starved pull-down, about 8 ns into C1
-XMP2 SD S VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP2 SD S VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ fast pull-up, so SD rises without delay
 XC1 SD VSS cap_cmim w=5u l=5u                                                        $ 40 fF sets the turn-on delay
 
 * EN = S and delayed S
 XMN3 EN SB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ NOR, opens the switch as S falls
-XMN4 EN SD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN4 EN SD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as XMN3
 XMP3 EN SB N1 VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ stacked pair, twice the width
-XMP4 N1 SD VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP4 N1 SD VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as XMP3
 XMN5 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ drives the TG's PMOS gate
-XMP5 ENB EN VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP5 ENB EN VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ twice the NMOS for balanced edges
 .ends selector_bbm

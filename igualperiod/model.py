@@ -25,6 +25,8 @@ from igualperiod import host
 BOLTZMANN = 1.380649e-23
 V_BG = 1.2                  # bench reference, V
 R_REF = 4e3                 # reference resistor, ohm
+SENSE_PIN_PF = 5.0          # pin and board capacitance on every sense pin, as in the benches
+PHASE_TERMINALS = (None, (0, 1), (1, 2))    # string nodes that the plate joins in each phase
 TIMER_HZ = 16e6             # host timer
 PRODUCT_PACKETS = 65536     # MODE 00
 WINDOW_S = 0.1              # host averaging window
@@ -234,14 +236,61 @@ def held_current(params, direction, cal_length):
     return long_current * (1 + scale * (slot_shape(cal_length, tau) - slot_shape(long, tau)))
 
 
-def sense_loading(params, t_off, t_sub):
-    """Share of the element current that C_s carries past it: I/(2 I_exc) (1 - T_off/T_sub)."""
-    ratio = params.i_int_na * 1e-9 / (2 * params.i_exc_ua * 1e-6)
-    return ratio * (1 - t_off / t_sub)
+def sense_step(params, rth_ratio, arrive, length, pin_pf):
+    """Affine map of (V_top, V_mid, V_plate) over one packet that brings the plate to `arrive`.
+
+    The plate shares its charge with the node that it reaches, and the two nodes then
+    settle through the string for the packet's length. Node 2 is NTCN, held at ground.
+    """
+    c_s, c_pin = params.c_s_pf * 1e-12, 2 * pin_pf * 1e-12
+    g_ref, g_th = 1 / R_REF, 1 / (rth_ratio * R_REF)
+    conductance = np.array([[g_ref, -g_ref], [-g_ref, g_ref + g_th]])
+    v_dc = np.linalg.solve(conductance, [params.i_exc_ua * 1e-6, 0.0])
+
+    share = np.eye(3)
+    capacitance = np.full(2, c_pin)
+    if arrive < 2:
+        share[arrive] = 0.0
+        share[arrive, arrive] = c_pin / (c_pin + c_s)
+        share[arrive, 2] = c_s / (c_pin + c_s)
+        capacitance[arrive] += c_s
+    rates, vectors = np.linalg.eig(conductance / capacitance[:, None])
+    decay = np.real(vectors @ np.diag(np.exp(-np.real(rates) * length)) @ np.linalg.inv(vectors))
+
+    settle = np.zeros((3, 3))
+    settle[:2, :2] = decay
+    offset = np.zeros(3)
+    offset[:2] = v_dc - decay @ v_dc
+    if arrive < 2:
+        settle[2, :2] = settle[arrive, :2]
+        offset[2] = offset[arrive]
+    return settle @ share, offset
 
 
-def settling_charge(params, packet_charge, ramp_time):
-    """Charge left unsettled at the crossing by the integrator's pole.
+def sense_settling(params, rth_ratio, terminals, length, pin_pf=SENSE_PIN_PF):
+    """Share of V_in that the plate's move misses in the periodic steady state.
+
+    The sense pins settle within each packet, so C_s draws its charge in a spike that
+    the node has recovered from when the packet ends. Only what is left unsettled at
+    the end of a packet reaches the summing node.
+    """
+    first, second = (sense_step(params, rth_ratio, node, length, pin_pf) for node in terminals)
+    turn = second[0] @ first[0]
+    state = np.linalg.solve(np.eye(3) - turn, second[0] @ first[1] + second[1])
+    middle = first[0] @ state + first[1]
+    unloaded = sense_voltages(params, rth_ratio)
+    v_in = abs(unloaded[terminals[0]] - unloaded[terminals[1]])
+    return 1 - abs(middle[2] - state[2]) / v_in
+
+
+def sense_voltages(params, rth_ratio):
+    """Settled voltages of the top, middle and bottom of the string."""
+    i_exc = params.i_exc_ua * 1e-6
+    return np.array([i_exc * R_REF * (1 + rth_ratio), i_exc * R_REF * rth_ratio, 0.0])
+
+
+def settling_charge(params, packet_charge, age):
+    """Charge left unsettled at a crossing by the integrator's pole, age after its kick.
 
     The kick moves VINT toward the threshold by Q/C_in, and the settled ramp starts
     Q/C_int beyond it, so what is left crosses early.
@@ -249,7 +298,19 @@ def settling_charge(params, packet_charge, ramp_time):
     c_in = (params.c_s_pf + 2 * params.c_o_pf) * 1e-12
     c_int = params.c_int_pf * 1e-12
     tau = 1 / (2 * math.pi * params.ota_ugf_mhz * 1e6)
-    return packet_charge * (1 + c_int / c_in) * np.exp(-ramp_time / tau)
+    return packet_charge * (1 + c_int / c_in) * np.exp(-age / tau)
+
+
+def unsettled_charge(params, packet_charge, nominal):
+    """Charge that each packet's ramp is spared by unsettled kicks.
+
+    A kick comes at an edge, one comparator delay after the crossing before it, so it
+    is T_sub - t_d old at its own crossing. Its residual makes that crossing early, and
+    the next ramp then starts the same charge short of its far threshold, so every
+    packet is spared its own residual and that of the packet before.
+    """
+    own = settling_charge(params, packet_charge, nominal - params.cmp_delay_ns * 1e-9)
+    return own + np.concatenate(([0.0], own[:-1]))
 
 
 # NOISE SEQUENCES
@@ -287,15 +348,14 @@ class ModelRecord(NamedTuple):
     v_ref: float                # reference voltage, V
 
 
-def phase_voltages(params, rth_ratio):
-    """Input of each phase after the sense-node loading, and the nominal packet times."""
+def phase_voltages(params, rth_ratio, pin_pf=SENSE_PIN_PF):
+    """Input of each phase as the plate's moves carry it, and the reference voltage."""
     v_ref = params.i_exc_ua * 1e-6 * R_REF
     unloaded = np.array([0.0, v_ref, rth_ratio * v_ref])
-    voltages = unloaded.copy()
-    for _ in range(4):
-        times = nominal_time(params, voltages, 1)
-        voltages = unloaded * (1 - sense_loading(params, times[0], times))
-    return voltages, v_ref
+    times = nominal_time(params, unloaded, 1)
+    loss = [0.0] + [sense_settling(params, rth_ratio, terminals, length, pin_pf)
+                    for terminals, length in zip(PHASE_TERMINALS[1:], times[1:])]
+    return unloaded * (1 - np.array(loss)), v_ref
 
 
 def nominal_time(params, v_in, direction):
@@ -370,9 +430,8 @@ def simulate(params, rth_ratio, n_packets=PRODUCT_PACKETS, cycles=3, terms=Terms
 
     # T_sub
     charge = packet_charge(params, v_in)
-    ramp = nominal - loop_time(params)
     durations = ((charge + fixed_charge(params, direction) + noise_charge
-                  - settling_charge(params, charge, ramp)) / current
+                  - unsettled_charge(params, charge, nominal)) / current
                  + loop_time(params))
     if np.any(durations <= 0):
         raise ParameterError("parameters give a packet of no length")

@@ -117,21 +117,42 @@ def test_mains_over_the_window(hz, expected_uv):
         assert found < 1.0
 
 
-def test_sense_node_loading():
-    # The string loses I_int/(2 I_exc) (1 - T_off/T_sub) of its current in each phase.
+def test_sense_pins_settle_within_a_packet():
+    # 5 pF a pin against 4 kohm settles in tens of ns, against packets of microseconds.
     t_off, t_ref, t_x = nominal_times(CLEAN)
-    share = CLEAN.i_int_na * 1e-9 / (2 * CLEAN.i_exc_ua * 1e-6)
-    loss_ref, loss_x = share * (1 - t_off / t_ref), share * (1 - t_off / t_x)
-    expected = M * ((1 - loss_x) / (1 - loss_ref) - 1) * 1e6
-    found = model.ratio_error_ppm(CLEAN, M, n_packets=SHORT, window_s=WINDOW)
-    assert found == pytest.approx(expected, rel=0.05)
-    assert expected > 300
+    assert abs(model.sense_settling(CLEAN, M, (0, 1), t_ref)) < 1e-9
+    assert abs(model.sense_settling(CLEAN, M, (1, 2), t_x)) < 1e-9
 
 
-def test_loading_is_worst_inside_the_range():
-    errors = {m: model.ratio_error_ppm(CLEAN, m, n_packets=SHORT, window_s=WINDOW) for m in (0.1, 0.37, 1.0)}
-    assert errors[0.37] > errors[0.1]
-    assert errors[0.37] > errors[1.0]
+def test_filtered_pins_load_like_a_switched_capacitor():
+    # With the pins far slower than a packet, C_s moving C_s V_in every packet is a
+    # resistor 2 T/C_s across the element, which takes R/(R + 2 T/C_s) of its voltage.
+    c_s = CLEAN.c_s_pf * 1e-12
+    for terminals, resistance, length in (((0, 1), model.R_REF, 7e-6),
+                                          ((1, 2), M * model.R_REF, 5e-6)):
+        expected = resistance * c_s / (2 * length + resistance * c_s)
+        found = model.sense_settling(CLEAN, M, terminals, length, pin_pf=1e6)
+        assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_does_not_depend_on_which_terminal_comes_first():
+    forward = model.sense_settling(CLEAN, M, (0, 1), 2e-6, pin_pf=100.0)
+    backward = model.sense_settling(CLEAN, M, (1, 0), 2e-6, pin_pf=100.0)
+    assert forward > 1e-4
+    assert backward == pytest.approx(forward, rel=1e-9)
+
+
+def test_clean_reading_carries_no_loading():
+    assert abs(model.ratio_error_ppm(CLEAN, M, n_packets=SHORT, window_s=WINDOW)) < 20
+
+
+def test_filter_capacitors_read_high_and_grow_with_capacitance():
+    # The top of the string recovers more slowly than the middle, so M reads high.
+    shifts = []
+    for pin_pf in (100.0, 300.0):
+        voltages, v_ref = model.phase_voltages(CLEAN, M, pin_pf=pin_pf)
+        shifts.append(voltages[2] / voltages[1] - M)
+    assert 0 < shifts[0] < shifts[1]
 
 
 def test_slot_figures_are_the_held_currents_at_both_lengths():
@@ -174,6 +195,18 @@ def test_settling_left_at_the_crossing():
     c_in = BASE.c_s_pf + 2 * BASE.c_o_pf
     left = model.settling_charge(BASE, 1e-12, tau)
     assert left == pytest.approx(1e-12 * (1 + BASE.c_int_pf / c_in) / math.e, rel=1e-9)
+
+
+def test_every_packet_is_spared_its_own_residual_and_the_one_before():
+    # A kick is T_sub - t_d old at its crossing: one comparator delay after the last one.
+    tau = 1 / (2 * math.pi * BASE.ota_ugf_mhz * 1e6)
+    delay = BASE.cmp_delay_ns * 1e-9
+    charges = np.array([1e-12, 2e-12, 0.5e-12])
+    nominal = np.array([delay + tau, delay + 2 * tau, delay + 3 * tau])
+    gain = 1 + BASE.c_int_pf / (BASE.c_s_pf + 2 * BASE.c_o_pf)
+    own = gain * charges * np.exp(-np.array([1.0, 2.0, 3.0]))
+    expected = own + np.array([0.0, own[0], own[1]])
+    assert model.unsettled_charge(BASE, charges, nominal) == pytest.approx(expected, rel=1e-9)
 
 
 @pytest.mark.parametrize("mismatch_ppm", [2000.0, -2000.0])

@@ -261,7 +261,9 @@ the fitted charge, at tt unless stated.
 
 - **Tail noise at the input.** With the input pair's bulks on the tail, the gate-bulk
   capacitance carried tail and bias noise into INN (271 nV/rtHz at 10 Hz). The bulks
-  now sit on VDD (191 nV/rtHz).
+  now sit on VDD (191 nV/rtHz). The bench now takes its bias from the converter and
+  gives 228.6 nV/rtHz at tt (`signoff sim signoff/igualperiod.toml ota_noise --corner
+  tt` on commit 26413a8).
 - **Slow recovery after a packet.** The tail (6.5 uA) is larger than a fold sink
   (5 uA), so a slewing pair starves one cascode and its fold node runs up to the
   tail. A PMOS clamp on each fold node catches it 0.3 to 0.6 V above its working
@@ -304,12 +306,57 @@ the fitted charge, at tt unless stated.
   The isrc decks' sensitivity to small changes of I_ref must be mended before the
   converter can be made quieter.
 - **Sense loading in the model, not in the transistors.** The model's ratio error at
-  tt and rth_ratio 0.55 is +449 ppm of full scale, nearly all from its sense-loading
-  term, in which C_s carries about 0.27 % of the element current past R_ref and
-  0.20 % past R_th. The whole circuit with the resistive string reads -2.5 ppm, and
-  with ideal sources on the sense nodes (an experiment, not a design) +2.8 ppm, so
-  loading moves M by about 5 ppm in the transistors. The reason the term does not
-  appear was not found, and model_agreement stays open.
+  tt and rth_ratio 0.55 was +449 ppm of full scale, nearly all from a sense-loading
+  term in which C_s carries I_int/(2 I_exc) (1 - T_off/T_sub) of the element current
+  past it, as a switched-capacitor resistor across the element. The whole circuit
+  read -2.5 ppm, and +2.8 ppm with ideal sources on the sense nodes. The term holds
+  only for a node that is filtered over many packets. With 5 pF on a pin the node
+  settles through the string in tens of ns, and the plate leaves each terminal at
+  its settled voltage at the end of a packet, so the charge that C_s draws in its
+  spike is replaced before it counts. The model now follows the two string nodes
+  through each packet (charge sharing at the step, then settling through R_ref and
+  R_th), and only what is unsettled at the end of a packet reaches the summing node.
+  With 5 pF a pin the term is below 1e-9. With 100 pF on every pin it gives +1.1e-4
+  in M at tt, against +1.4e-4 in the transistors (review case S1). With 1 uF it
+  gives the switched-capacitor figure of 0.28 % of V_ref.
+- **Integrator settling counted too young.** The model took the age of each packet's
+  kick at its crossing as T_sub - 2 t_d - t_rev, so at fast_hot, with a loop crossing
+  at 0.59 MHz, the residual came to +486 ppm of full scale. A kick comes at an edge,
+  one comparator delay after the previous crossing, so it is T_sub - t_d old at its
+  own crossing. Its residual also leaves the next ramp short of its far threshold,
+  so every packet is spared its own residual and that of the packet before. With
+  both mended the model reads +2.8, +11.9 and -21.5 ppm at tt, slow_cold and
+  fast_hot, against -2.5 and -88.5 ppm of the transistors at tt and fast_hot
+  (`signoff sim signoff/igualperiod.toml model_check --corner C` on commit 26413a8,
+  and the model recomputed from that run's parameter file). Without the settling
+  term it would read -73.9 ppm at fast_hot, nearer still, so the single-pole
+  estimate from the loop crossing still overstates the settling of the transistors.
+
+### Quiet converter, second attempt
+
+- **Devices beyond what the kit draws.** The first quiet converter used NMOS of
+  L = 64 um and PMOS of 16 and 32 um. The kit's PCells draw sg13_hv devices up to
+  L = 10 um and 10 um a finger. Every long device is now a stack of 8 or 10 um parts
+  in series with fingers of at most 10 um: PMOS units of two 12/8u halves, the I_ref
+  branch's PMOS as four 24/8u parts, its NMOS diode as six 30/10u parts and the I_ref
+  output as six 15/10u parts. The areas are 56 and 64 times those of the old units.
+- **Decks complete.** With the stacks, the isrc deck ran to its end at tt, slow_cold
+  and fast_hot on the nominal sample (mismatch 425, 1,754 and 1,859 ppm, slot spread
+  322, 1,156 and 907 ppm), where the first attempt stopped at 11 us during the
+  converter's start-up at fast_hot. vi_loop at tt gave 85.8 degrees and I_ref
+  502 nA. The model bench gave resolution 4.86, 4.65 and 4.87 uV at tt, slow_cold
+  and fast_hot (iref_1hz_ppm 10.1 at tt, against 69.9 before). Each figure is from
+  `signoff sim signoff/igualperiod.toml BENCH --corner C` on this design.
+- **Mismatch samples still stop.** Of the first 15 isrc mismatch samples at tt, 6
+  stopped on a time step of 1.25e-19 s near vbg, between 172 and 294 us, in the slot
+  blocks (9 of 30 before). That run was stopped there to free the cores, and the CI
+  run gives the whole count. isrc_mismatch_mc keeps no value.
+- **Other cells beyond the PCells' range.** Several schematic-only cells still hold
+  devices the kit would not draw as written: fingers of 12 to 200 um in the converter
+  (XMCE, XMCC, XMF, XMS1, XMS2, XMCOTA) and in isrc_control's preset legs (16 to
+  64 um), the OTA's input pair (20 um a finger) and fold sinks (12 um), and L of 12
+  to 30 um in the OTA's mirror, two isrc_control devices and a comparator keeper. These still need to be split into fingers or
+  stacks before they are drawn.
 
 ### Model sweeps
 
@@ -367,14 +414,15 @@ phases and decodes the first offset phase, which is settled at tt.
 ### Start-up variants
 
 `signoff sim signoff/igualperiod.toml startup --corner tt --at variant=N` for the
-design review's six start-up variants, with settling judged on whole turns:
+design review's six start-up variants, with settling judged on whole turns, on the
+circuit of commit 26413a8 (before the second quiet converter):
 
 - Variants 1 and 2 (VINT starting at VDD or at VSS) settled 92.0 and 55.0 us after
   the supply ramp began, 1 offset packet after RSTN.
 - Variant 3 (RSTN already high before the supply ramp, against the datasheet's 40 us)
-  gave only two OUT edges, both during the ramp, and none in the rest of the 160 us
-  run. The loop did not start within the run. Whether the watchdog (about 200 us)
-  restarts it was not run, so this case stands open in signoff/pending.
+  gave only two OUT edges, both during the ramp, and none in the rest of the first
+  160 us run. Run again to 560 us, the watchdog restarted the loop and it settled
+  215.2 us after the supply ramp began, 1 offset packet after the restart.
 - Variants 4 and 5 (a 2 us RSTN pulse in an up and in a down sub-period) settled
   2.8 and 15.2 us after the pulse, 1 and 5 offset packets after it.
 - Variant 6 (a forced stall of every copy cell) was ended by the watchdog and
