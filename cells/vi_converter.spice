@@ -47,55 +47,28 @@ XMIN4 bypass4 TRIM4 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u
 * PMOS MIRROR
 * Every branch is built of 1 uA units: 5 in the core, 50 for IEXC and 1 for the NMOS
 * side. The cascode gate y sits I_core*R_c below the mirror gate x, so the units
-* see about 0.35 V of V_SD in every branch. The units are 12/16u, sixteen times the
-* area of a 3/4u unit, because their 1/f noise reaches T_off through the pedestal,
-* which follows VBG and not I_int. The kit draws no PMOS longer than 10u, so each
-* unit is two 12/8u halves in series (suffixes A and B).
+* see about 0.35 V of V_SD in every branch.
 XRC x y VSS rppd w=0.5u l=117.8u   $ R_c 60 kohm, 0.3 V at 5 uA
 XMCC x y pc VDD sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ core cascode, 5 uA
-XMPCA pc x xmpc1 VDD sg13_hv_pmos w=60u l=8u ng=10 as=13.68p ad=11.4p ps=76.56u pd=63.8u   $ five 1 uA units
-XMPCB xmpc1 x VDD VDD sg13_hv_pmos w=60u l=8u ng=10 as=13.68p ad=11.4p ps=76.56u pd=63.8u   $ as XMPCA, in series
+XMPC pc x VDD VDD sg13_hv_pmos w=15u l=4u ng=5 as=3.42p ad=3.42p ps=20.28u pd=20.28u   $ five 1 uA fingers of 3/4u, V_SG about 0.96 V at tt
 
 * IEXC OUTPUT
 XMCE IEXC y pe VDD sg13_hv_pmos w=200u l=1u as=68p ad=68p ps=400.7u pd=400.7u   $ ten core cascodes, same current density
-XMPEA pe x xmpe1 VDD sg13_hv_pmos w=600u l=8u ng=100 as=116.3p ad=114p ps=650.8u pd=638u   $ fifty units
-XMPEB xmpe1 x VDD VDD sg13_hv_pmos w=600u l=8u ng=100 as=116.3p ad=114p ps=650.8u pd=638u   $ as XMPEA, in series
+XMPE pe x VDD VDD sg13_hv_pmos w=150u l=4u ng=50 as=29.64p ad=28.5p ps=175.76u pd=169.0u   $ fifty 1 uA fingers of 3/4u
 
 * NMOS REFERENCE BRANCH
 * One PMOS unit feeds two NMOS units through a self-biased cascode. The gate n sits
 * I*R_n above m and biases every NMOS cascode.
 XMCR n y pr VDD sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ cascode at the core density
-XMPRA pr x xmpr1 VDD sg13_hv_pmos w=12u l=8u ng=2 as=4.56p ad=2.28p ps=25.52u pd=12.76u   $ one unit
-XMPRB xmpr1 x VDD VDD sg13_hv_pmos w=12u l=8u ng=2 as=4.56p ad=2.28p ps=25.52u pd=12.76u   $ as XMPRA, in series
+XMPR pr x VDD VDD sg13_hv_pmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XRN1 n nr VSS rppd w=0.5u l=216.3u   $ R_n 220 kohm, 0.22 V at 1 uA
 XRN2 nr m VSS rppd w=0.5u l=216.3u
 XMCN m n nd VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ cascode, weak inversion
 XMND nd m VSS VSS sg13_hv_nmos w=4u l=8u ng=2 as=1.52p ad=0.76p ps=9.52u pd=4.76u   $ two 0.5 uA fingers of 2/8u, V_GS about 0.79 V at tt
 
-* I_REF BRANCH
-* I_ref has a branch of its own, because the copy cells hold its 1/f noise and it
-* does not cancel in the pedestal. Its mirrors are stacks of 8 and 10u parts in series,
-* the longest that the kit draws, with 56 and 64 times the area of their units.
-XMCR2 mr y pr2 VDD sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ cascode at the core density
-XMPR2A pr2 x xmpr21 VDD sg13_hv_pmos w=24u l=8u ng=4 as=6.84p ad=4.56p ps=38.28u pd=25.52u   $ 1 uA, 24/32u in four
-XMPR2B xmpr21 x xmpr22 VDD sg13_hv_pmos w=24u l=8u ng=4 as=6.84p ad=4.56p ps=38.28u pd=25.52u   $ as XMPR2A, in series
-XMPR2C xmpr22 x xmpr23 VDD sg13_hv_pmos w=24u l=8u ng=4 as=6.84p ad=4.56p ps=38.28u pd=25.52u   $ as XMPR2A, in series
-XMPR2D xmpr23 x VDD VDD sg13_hv_pmos w=24u l=8u ng=4 as=6.84p ad=4.56p ps=38.28u pd=25.52u   $ as XMPR2A, in series
-XMNDRA mr mr xmndr1 VSS sg13_hv_nmos w=30u l=10u ng=6 as=7.6p ad=5.7p ps=43.04u pd=32.28u   $ diode of two XMNREF1 halves, 30/60u in six
-XMNDRB xmndr1 mr xmndr2 VSS sg13_hv_nmos w=30u l=10u ng=6 as=7.6p ad=5.7p ps=43.04u pd=32.28u   $ as XMNDRA, in series
-XMNDRC xmndr2 mr xmndr3 VSS sg13_hv_nmos w=30u l=10u ng=6 as=7.6p ad=5.7p ps=43.04u pd=32.28u   $ as XMNDRA, in series
-XMNDRD xmndr3 mr xmndr4 VSS sg13_hv_nmos w=30u l=10u ng=6 as=7.6p ad=5.7p ps=43.04u pd=32.28u   $ as XMNDRA, in series
-XMNDRE xmndr4 mr xmndr5 VSS sg13_hv_nmos w=30u l=10u ng=6 as=7.6p ad=5.7p ps=43.04u pd=32.28u   $ as XMNDRA, in series
-XMNDRF xmndr5 mr VSS VSS sg13_hv_nmos w=30u l=10u ng=6 as=7.6p ad=5.7p ps=43.04u pd=32.28u   $ as XMNDRA, in series
-
 * SUNK OUTPUTS
-XMCREF IREF n nref VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ 0.5 uA, cascode biased from the NMOS side's n
-XMNREF1A nref mr xmnref11 VSS sg13_hv_nmos w=15u l=10u ng=3 as=3.8p ad=3.8p ps=21.52u pd=21.52u   $ 0.5 uA, 15/60u in six, half of XMNDR
-XMNREF1B xmnref11 mr xmnref12 VSS sg13_hv_nmos w=15u l=10u ng=3 as=3.8p ad=3.8p ps=21.52u pd=21.52u   $ as XMNREF1A, in series
-XMNREF1C xmnref12 mr xmnref13 VSS sg13_hv_nmos w=15u l=10u ng=3 as=3.8p ad=3.8p ps=21.52u pd=21.52u   $ as XMNREF1A, in series
-XMNREF1D xmnref13 mr xmnref14 VSS sg13_hv_nmos w=15u l=10u ng=3 as=3.8p ad=3.8p ps=21.52u pd=21.52u   $ as XMNREF1A, in series
-XMNREF1E xmnref14 mr xmnref15 VSS sg13_hv_nmos w=15u l=10u ng=3 as=3.8p ad=3.8p ps=21.52u pd=21.52u   $ as XMNREF1A, in series
-XMNREF1F xmnref15 mr VSS VSS sg13_hv_nmos w=15u l=10u ng=3 as=3.8p ad=3.8p ps=21.52u pd=21.52u   $ as XMNREF1A, in series
+XMCREF IREF n nref VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ 0.5 uA
+XMNREF1 nref m VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCOTA IBIAS_OTA n nota VSS sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ 2 uA
 XMNOTA nota m VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.28p ad=1.52p ps=14.28u pd=9.52u   $ four 0.5 uA fingers of 2/8u
 XMCCMP IBIAS_CMP n ncmp VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ 1 uA
@@ -122,22 +95,5 @@ XW5 n VSS cparasitic C=5f
 XW6 m VSS cparasitic C=5f
 XW7 IEXC VSS cparasitic C=5f
 XW8 r1 VSS cparasitic C=5f
-XW9 mr VSS cparasitic C=5f
-XW10 xmpc1 VSS cparasitic C=2f
-XW11 xmpe1 VSS cparasitic C=2f
-XW12 xmpr1 VSS cparasitic C=2f
-XW13 xmpr21 VSS cparasitic C=2f
-XW14 xmpr22 VSS cparasitic C=2f
-XW15 xmpr23 VSS cparasitic C=2f
-XW16 xmndr1 VSS cparasitic C=2f
-XW17 xmndr2 VSS cparasitic C=2f
-XW18 xmndr3 VSS cparasitic C=2f
-XW19 xmndr4 VSS cparasitic C=2f
-XW20 xmndr5 VSS cparasitic C=2f
-XW21 xmnref11 VSS cparasitic C=2f
-XW22 xmnref12 VSS cparasitic C=2f
-XW23 xmnref13 VSS cparasitic C=2f
-XW24 xmnref14 VSS cparasitic C=2f
-XW25 xmnref15 VSS cparasitic C=2f
 
 .ends

@@ -332,7 +332,7 @@ the fitted charge, at tt unless stated.
   term it would read -73.9 ppm at fast_hot, nearer still, so the single-pole
   estimate from the loop crossing still overstates the settling of the transistors.
 
-### Quiet converter, second attempt
+### Quiet converter, second attempt (reverted)
 
 - **Devices beyond what the kit draws.** The first quiet converter used NMOS of
   L = 64 um and PMOS of 16 and 32 um. The kit's PCells draw sg13_hv devices up to
@@ -346,11 +346,25 @@ the fitted charge, at tt unless stated.
   converter's start-up at fast_hot. vi_loop at tt gave 85.8 degrees and I_ref
   502 nA. The model bench gave resolution 4.86, 4.65 and 4.87 uV at tt, slow_cold
   and fast_hot (iref_1hz_ppm 10.1 at tt, against 69.9 before). Each figure is from
-  `signoff sim signoff/igualperiod.toml BENCH --corner C` on this design.
-- **Mismatch samples still stop.** Of the first 15 isrc mismatch samples at tt, 6
-  stopped on a time step of 1.25e-19 s near vbg, between 172 and 294 us, in the slot
-  blocks (9 of 30 before). That run was stopped there to free the cores, and the CI
-  run gives the whole count. isrc_mismatch_mc keeps no value.
+  `signoff sim signoff/igualperiod.toml BENCH --corner C` on that design (commit
+  c37815f).
+- **Mismatch samples still stop.** In the CI run of commit c37815f, 11 of the 30 isrc
+  mismatch samples at tt stopped on a time step of 1.25e-19 s near vbg or iref,
+  between 123 and 498 us, in the slot blocks (9 of 30 with the first converter).
+- **Planted fault.** With XMNREF1's gates on m, the small diode of the NMOS side,
+  instead of mr, I_ref stays at 0.5 uA and the model bench gave 13.4, 13.2 and
+  13.3 uV at tt, slow_cold and fast_hot (`signoff sim` of the model bench on the
+  patched design), so the fault moved resolution_uv past its limit at every corner.
+- **Trim deck stopped, run too long.** In the CI run of commit c37815f the design met
+  resolution (4.64 to 4.90 uV) and model_agreement, but the trim's direct isrc run at
+  slow_cold and code 7 stopped on a time step of 1.25e-19 s near vbg at 635 us, 12 us
+  before its end, and the whole run took 62 minutes. The larger converter made each
+  whole-circuit run dearer (the top runs took 15 to 17 minutes and model_check 15 to
+  18). A rerun of the stopped deck with every node saved stopped at the same time
+  point, during a slow hold-switch control edge (SW2 falling while CAL2H rises through
+  its 440 kohm and 500 fF), but the cause was not found. The converter was reverted
+  to the first design with its fault entry, and resolution stays open with two
+  recorded attempts.
 - **Other cells beyond the PCells' range.** Several schematic-only cells still hold
   devices the kit would not draw as written: fingers of 12 to 200 um in the converter
   (XMCE, XMCC, XMF, XMS1, XMS2, XMCOTA) and in isrc_control's preset legs (16 to
