@@ -26,6 +26,7 @@ BOLTZMANN = 1.380649e-23
 V_BG = 1.2                  # bench reference, V
 R_REF = 4e3                 # reference resistor, ohm
 SENSE_PIN_PF = 5.0          # pin and board capacitance on every sense pin, as in the benches
+KELVIN_OHM = 0.2            # board trace of a shorted element
 PHASE_TERMINALS = (None, (0, 1), (1, 2))    # string nodes that the plate joins in each phase
 TIMER_HZ = 16e6             # host timer
 PRODUCT_PACKETS = 65536     # MODE 00
@@ -243,7 +244,7 @@ def sense_step(params, rth_ratio, arrive, length, pin_pf):
     settle through the string for the packet's length. Node 2 is NTCN, held at ground.
     """
     c_s, c_pin = params.c_s_pf * 1e-12, 2 * pin_pf * 1e-12
-    g_ref, g_th = 1 / R_REF, 1 / (rth_ratio * R_REF)
+    g_ref, g_th = 1 / R_REF, 1 / max(rth_ratio * R_REF, KELVIN_OHM)
     conductance = np.array([[g_ref, -g_ref], [-g_ref, g_ref + g_th]])
     v_dc = np.linalg.solve(conductance, [params.i_exc_ua * 1e-6, 0.0])
 
@@ -280,6 +281,8 @@ def sense_settling(params, rth_ratio, terminals, length, pin_pf=SENSE_PIN_PF):
     middle = first[0] @ state + first[1]
     unloaded = sense_voltages(params, rth_ratio)
     v_in = abs(unloaded[terminals[0]] - unloaded[terminals[1]])
+    if v_in == 0:
+        return 0.0
     return 1 - abs(middle[2] - state[2]) / v_in
 
 

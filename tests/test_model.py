@@ -142,6 +142,13 @@ def test_settling_does_not_depend_on_which_terminal_comes_first():
     assert backward == pytest.approx(forward, rel=1e-9)
 
 
+def test_shorted_thermistor_reads_zero():
+    # R_th = 0 leaves only the board trace, and the thermistor phase moves no charge.
+    assert model.sense_settling(CLEAN, 0.0, (1, 2), 4e-6) == 0.0
+    reading = model.short_reading(CLEAN, 0.0, SHORT)
+    assert abs(reading.m) < 1e-4
+
+
 def test_clean_reading_carries_no_loading():
     assert abs(model.ratio_error_ppm(CLEAN, M, n_packets=SHORT, window_s=WINDOW)) < 20
 
