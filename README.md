@@ -28,9 +28,9 @@ REFP REFN NTCP NTCN ──► selector (TGs, C_s, 2 x C_o) ──► VG ─► i
 
 ## Results
 
-Every figure below comes from run D, the whole of `.ci/run` (pytest, then `signoff
-run` on each configuration) on commit a0664cf in a clean clone with an empty HOME on
-2026-12-22, which ended in SIGNOFF OPEN with exit 0. In the whole-circuit rows every
+Every figure below comes from run F, the whole of `.ci/run` (pytest, then `signoff
+run` on each configuration) on commit 5a07589 in a clean clone with an empty HOME on
+2026-12-23, which ended in SIGNOFF OPEN with exit 0. In the whole-circuit rows every
 block is a schematic with junction areas and estimated wire loads, except the isrc
 core, which is the extracted layout (capacitance only). Model rows come from the
 model with its parameters from that corner's block simulations. Pending rows are
@@ -44,8 +44,8 @@ those of `signoff/pending`. The datasheet holds the same table.
 | ratio_error at 110 mV | 0.1 % FS | 0.0002 / 0.0014 / 0.0089 % | schematic, extracted isrc core | met |
 | ratio_error at 200 mV | 0.1 % FS | 0.0009 / 0.0006 / 0.0035 % | schematic, extracted isrc core | met |
 | ratio_error_stretch | 0.025 % FS | 0.0089 % worst | schematic, extracted isrc core | stretch, met |
-| resolution | 5 uV rms | 27.4 / 26.8 / 27.2 uV | model | pending |
-| resolution_stretch | 2 uV rms | 27.4 uV worst | model | stretch, missed |
+| resolution | 5 uV rms | 27.3 / 26.7 / 27.0 uV | model | pending |
+| resolution_stretch | 2 uV rms | 27.3 uV worst | model | stretch, missed |
 | ota_noise_10k | 30 nV/rtHz | 21.8 / 17.9 / 26.2 | schematic | met |
 | ota_noise_10 | 300 nV/rtHz | 228.6 / 195.6 / 266.8 | schematic | met |
 | isrc_mismatch | 500 ppm | 641 / 1,505 / 2,188 ppm | extracted isrc core | pending |
@@ -55,7 +55,7 @@ those of `signoff/pending`. The datasheet holds the same table.
 | pm_bias | 55 degree | 86.0 / 86.4 / 85.5 (worst of codes 0 and 31) | schematic | met |
 | supply_current | 100 uA | 81.5 uA | schematic, extracted isrc core | met |
 | startup | 1000 us | 55.0 / 79.5 / 66.5 us | schematic, extracted isrc core | met |
-| model_agreement | 200 ppm FS | 451 / 401 / 908 ppm | model and transistors | pending |
+| model_agreement | 200 ppm FS | 5.3 / 8.9 / 67.0 ppm | model and transistors | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
 | flow_violations | 0 | 0 | routed sequencer, stock OpenROAD flow | met |
 | flow setup and hold slack, slow corner | 0 ns | 0.305 and 0.310 ns | routed sequencer, 5 % derate | met |
@@ -77,24 +77,25 @@ Supply current at tt is the top run's average on VDD from the release of RSTN, w
 the 50 uA excitation included. The planted fault that is to move a model figure is
 not entered yet, because the resolution row misses without it (`signoff/pending`).
 
-Run time: run D took 58 minutes on 8 cores (signoff's spec group 3,284 s), close to
-the 60 minutes allowed. The whole-circuit decks now run four phases, and the model
-check adds one whole-circuit run at each corner.
+Run time: run F took 54 minutes on 8 cores (signoff's spec group 3,070 s). The
+whole-circuit decks run four phases, and the model check adds one whole-circuit run
+at each corner. The quieter converter of commit c37815f made the whole run 62 minutes.
 
 ## Status
 
 Every block is on transistors, the isrc core is drawn, extracted and simulated back
 in the whole circuit at the three corners, and the sequencer goes through the stock
 OpenROAD flow. The ratio error is within 0.009 % of full scale at every corner, inside
-the stretch limit. Open, with their best figures in `signoff/pending`:
+the stretch limit, and the model of errors and noise agrees with the transistors
+within 67 ppm of full scale. Open, with their best figures in `signoff/pending`:
 
 - the current source's up/down mismatch and its slot-length spread (three attempts
-  recorded), and the mismatch run, whose samples stop numerically;
+  recorded), and the mismatch run, whose samples stop numerically.
 - the resolution, which the model puts at 27 uV rms because of 1/f noise in the
-  converter's I_ref and core mirrors (a quieter converter met it in the model but
-  made the current source's decks stop, so it was reverted);
-- the model's agreement with the transistors, which its sense-loading term spoils;
-- start-up variant 3, with RSTN high before the supply ramp.
+  converter's I_ref and core mirrors. Two quieter converters met it in the model, but
+  each made one of the current source's decks stop on a time step of 1.25e-19 s, so
+  both were reverted (two attempts recorded), and the planted fault that is to move
+  it waits for it.
 
 The design failures met so far are in `doc/notes.md`, and the design review's
 findings in `doc/design_review.rst`.

@@ -78,9 +78,13 @@ value. The host classes the elements as follows.
 
 ## Application limits
 
-- Each sense pin may carry about 100 pF. With 100 pF across the thermistor alone M
-  moved by 8.7e-6, and with 100 pF on every sense pin by 1.4e-4 (whole circuit on the
-  schematic with the extracted isrc core, `make review-cases` at tt). Larger filter capacitors were not simulated.
+- Each sense pin may carry about 100 pF. C_s draws its charge from the pins in a
+  spike at each step, and with 5 pF a pin the string has settled long before the
+  plate leaves, so the pins do not load the string as a switched-capacitor resistor
+  would. With 100 pF across the thermistor alone M moved by 8.7e-6, and with 100 pF
+  on every sense pin by 1.4e-4 (whole circuit on the schematic with the extracted
+  isrc core, `make review-cases` at tt). The model's settling of the two string nodes
+  gives +1.1e-4 for the second case. Larger filter capacitors were not simulated.
 - VBG may have up to 2 kohm of source resistance. No current that switches with the
   comparator flows through it, because idle copy cells park on the VPARK buffer.
 - RSTN must stay low for 40 us after VDD and for 5 us at any later reset, and MODE
@@ -100,17 +104,19 @@ comparator's input noise from .noise, kT/C of C_s and of the 5 pF hold capacitor
 through the degenerated copy cells, the relative noise of I_ref and I_exc from .noise
 of the bias converter, and 16 MHz timer quantization, and it simulates product
 phases of 65,536 packets read in 100 ms windows with 1 mV of 50 and 60 Hz on the
-thermistor wires. At tt the model bench gives 27.4 uV rms per reading (run D)
+thermistor wires. At tt the model bench gives 27.3 uV rms per reading (run F)
 against the specification's 5 uV. Almost all of it is 1/f noise of the converter's own I_ref
 mirror and of its core mirror, which reaches T_off through the pedestal, because the
-pedestal charge follows VBG and not I_int. Without that term the model gives 1.6 uV (`make model-sweeps CORNER=tt` on commit
-a0664cf).
-The resolution row stands open.
+pedestal charge follows VBG and not I_int. Without that term the model gives 1.6 uV
+(`make model-sweeps CORNER=tt` on commit c9ecc4b). A converter whose I_ref branch and mirror units have 56 to 64 and 16 times
+the area, built of stacks of parts the kit draws, met the row at 4.64 to 4.90 uV in
+the CI run of commit c37815f, but it stopped one of the trim's current-source runs and
+was withdrawn (design notes, second quiet converter). The resolution row stands open.
 
 ## Results
 
-The figures come from run D, the whole of `.ci/run` on commit a0664cf in a clean
-clone on 2026-12-22. In the whole-circuit rows every block is a schematic with
+The figures come from run F, the whole of `.ci/run` on commit 5a07589 in a clean
+clone on 2026-12-23. In the whole-circuit rows every block is a schematic with
 junction areas and estimated wire loads, and the isrc core is the extracted layout
 (capacitance only). Model rows come from the model with parameters from that corner's
 block simulations. Rows marked pending are open, with their reasons in
@@ -124,8 +130,8 @@ block simulations. Rows marked pending are open, with their reasons in
 | ratio_error at 110 mV | 0.1 % FS | 0.0002 / 0.0014 / 0.0089 % | schematic, extracted isrc core | met |
 | ratio_error at 200 mV | 0.1 % FS | 0.0009 / 0.0006 / 0.0035 % | schematic, extracted isrc core | met |
 | ratio_error_stretch | 0.025 % FS | 0.0089 % worst | schematic, extracted isrc core | stretch, met |
-| resolution | 5 uV rms | 27.4 / 26.8 / 27.2 uV | model | pending |
-| resolution_stretch | 2 uV rms | 27.4 uV worst | model | stretch, missed |
+| resolution | 5 uV rms | 27.3 / 26.7 / 27.0 uV | model | pending |
+| resolution_stretch | 2 uV rms | 27.3 uV worst | model | stretch, missed |
 | ota_noise_10k | 30 nV/rtHz | 21.8 / 17.9 / 26.2 | schematic | met |
 | ota_noise_10 | 300 nV/rtHz | 228.6 / 195.6 / 266.8 | schematic | met |
 | isrc_mismatch | 500 ppm | 641 / 1,505 / 2,188 ppm | extracted isrc core | pending |
@@ -135,7 +141,7 @@ block simulations. Rows marked pending are open, with their reasons in
 | pm_bias | 55 degree | 86.0 / 86.4 / 85.5 (worst of codes 0 and 31) | schematic | met |
 | supply_current | 100 uA | 81.5 uA | schematic, extracted isrc core | met |
 | startup | 1000 us | 55.0 / 79.5 / 66.5 us | schematic, extracted isrc core | met |
-| model_agreement | 200 ppm FS | 451 / 401 / 908 ppm | model and transistors | pending |
+| model_agreement | 200 ppm FS | 5.3 / 8.9 / 67.0 ppm | model and transistors | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
 | flow_violations | 0 | 0 | routed sequencer, stock OpenROAD flow | met |
 | flow setup and hold slack, slow corner | 0 ns | 0.305 and 0.310 ns | routed sequencer, 5 % derate | met |
@@ -161,14 +167,15 @@ by `layout/isrc.py`.
 ## Curves
 
 The curves are drawn by `make plots` from `make model-sweeps CORNER=tt` (the model
-with parameters from the tt block simulations, on commit a0664cf) and from the
-values of run D.
+with parameters from the tt block simulations, on commit c9ecc4b) and from the
+values of run F.
 
 ![ratio error against M](ratio_error.png)
 
-The model's line is almost entirely its sense-loading term, which the transistor
-points do not show. This is the open model_agreement row. The transistor points are
-the magnitudes that the ratio_error row judges.
+The model's line stays within 7 ppm of full scale from M = 0 to 1. The transistor
+points are the magnitudes that the ratio_error row judges. At rth_ratio 0.55 the
+model and the transistors agree within 5.3, 8.9 and 67.0 ppm at tt, slow_cold and
+fast_hot (model_agreement, run F).
 
 ![resolution against the phase window](resolution.png)
 

@@ -374,18 +374,21 @@ the fitted charge, at tt unless stated.
 
 ### Model sweeps
 
-`make model-sweeps CORNER=tt` on commit a0664cf (model with the tt block
+`make model-sweeps CORNER=tt` on commit c9ecc4b (model with the tt block
 simulations), outside CI. The target exits 1 because the 100 ms resolution point is
-over 5 uV.
+over 5 uV. The first try on commit 5a07589 stopped at M = 0 with a division by zero,
+because a shorted thermistor left the string's middle node without a resistance to
+ground; the model now keeps the 0.2 ohm board trace there.
 
-- Linearity: the model's ratio error is 288 ppm of full scale at M = 0.1, peaks at
-  502 ppm near M = 0.35, is 449 ppm at 0.55 and 0 at 1.0. Above full scale the
-  reading stays monotonic, -1,647 ppm at M = 2 and -3,604 ppm at M = 3. Nearly all of
-  it is the sense-loading term of the note above, so it overstates the transistors.
-- Mains, 1 mV peak on the thermistor wires: 50 Hz leaves 0.043 uV (84 dB) and 60 Hz
-  0.044 uV (84 dB) in a 100 ms window, against 36 to 66 uV at 45, 55 and 65 Hz.
-- Resolution against the window: 39.5, 34.1, 29.6, 33.3 and 33.8 uV rms without mains
-  at 10, 20, 50, 100 and 140 ms, and 5.4, 3.9, 2.4, 1.6 and 1.3 uV without the bias
+- Linearity: the model's ratio error is 6.4 ppm of full scale at M = 0.1, peaks at
+  6.9 ppm near M = 0.15, is 2.8 ppm at 0.55 and 0 at 1.0. Above full scale the
+  reading stays monotonic, 6.4 ppm at M = 2 and 22.0 ppm at M = 3. With the old
+  sense-loading term (commit a0664cf) it peaked at 502 ppm near M = 0.35.
+- Mains, 1 mV peak on the thermistor wires: 50 Hz leaves 0.021 uV (90.6 dB) and
+  60 Hz 0.021 uV (90.4 dB) in a 100 ms window, against 35 to 51 uV at 45, 55 and
+  65 Hz.
+- Resolution against the window: 39.0, 34.1, 29.5, 33.3 and 33.8 uV rms without mains
+  at 10, 20, 50, 100 and 140 ms, and 5.7, 4.0, 2.4, 1.6 and 1.3 uV without the bias
   noise as well.
 
 ## Review cases
