@@ -237,16 +237,21 @@ def held_current(params, direction, cal_length):
     return long_current * (1 + scale * (slot_shape(cal_length, tau) - slot_shape(long, tau)))
 
 
-def sense_step(params, rth_ratio, arrive, length, pin_pf):
+def string_network(params, rth_ratio):
+    """Conductance matrix of the top and middle nodes of the string, and their settled voltages."""
+    g_ref, g_th = 1 / R_REF, 1 / max(rth_ratio * R_REF, KELVIN_OHM)
+    conductance = np.array([[g_ref, -g_ref], [-g_ref, g_ref + g_th]])
+    return conductance, np.linalg.solve(conductance, [params.i_exc_ua * 1e-6, 0.0])
+
+
+def sense_step(params, network, arrive, length, pin_pf):
     """Affine map of (V_top, V_mid, V_plate) over one packet that brings the plate to `arrive`.
 
     The plate shares its charge with the node that it reaches, and the two nodes then
     settle through the string for the packet's length. Node 2 is NTCN, held at ground.
     """
+    conductance, v_dc = network
     c_s, c_pin = params.c_s_pf * 1e-12, 2 * pin_pf * 1e-12
-    g_ref, g_th = 1 / R_REF, 1 / max(rth_ratio * R_REF, KELVIN_OHM)
-    conductance = np.array([[g_ref, -g_ref], [-g_ref, g_ref + g_th]])
-    v_dc = np.linalg.solve(conductance, [params.i_exc_ua * 1e-6, 0.0])
 
     share = np.eye(3)
     capacitance = np.full(2, c_pin)
@@ -275,7 +280,8 @@ def sense_settling(params, rth_ratio, terminals, length, pin_pf=SENSE_PIN_PF):
     the node has recovered from when the packet ends. Only what is left unsettled at
     the end of a packet reaches the summing node.
     """
-    first, second = (sense_step(params, rth_ratio, node, length, pin_pf) for node in terminals)
+    network = string_network(params, rth_ratio)
+    first, second = (sense_step(params, network, node, length, pin_pf) for node in terminals)
     turn = second[0] @ first[0]
     state = np.linalg.solve(np.eye(3) - turn, second[0] @ first[1] + second[1])
     middle = first[0] @ state + first[1]
