@@ -3,22 +3,22 @@
 * SAMPLING CAPACITOR
 * Twelve units of 0.833 pF make C_s = 10 pF, and each pedestal C_o is one more
 * unit, so C_o/C_s = 1/12 is set by unit matching.
-XCS1 VG BP cap_cmim w=23.57u l=23.57u
-XCS2 VG BP cap_cmim w=23.57u l=23.57u
-XCS3 VG BP cap_cmim w=23.57u l=23.57u
-XCS4 VG BP cap_cmim w=23.57u l=23.57u
-XCS5 VG BP cap_cmim w=23.57u l=23.57u
-XCS6 VG BP cap_cmim w=23.57u l=23.57u
-XCS7 VG BP cap_cmim w=23.57u l=23.57u
-XCS8 VG BP cap_cmim w=23.57u l=23.57u
-XCS9 VG BP cap_cmim w=23.57u l=23.57u
-XCS10 VG BP cap_cmim w=23.57u l=23.57u
-XCS11 VG BP cap_cmim w=23.57u l=23.57u
-XCS12 VG BP cap_cmim w=23.57u l=23.57u
+XCS1 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
+XCS2 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
+XCS3 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
+XCS4 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
+XCS5 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
+XCS6 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
+XCS7 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
+XCS8 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
+XCS9 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
+XCS10 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
+XCS11 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
+XCS12 VG BP cap_cmim w=23.57u l=23.57u   $ one of twelve 0.833 pF units
 
 * PEDESTAL UNITS
-XCOA VG BPA cap_cmim w=23.57u l=23.57u
-XCOB VG BPB cap_cmim w=23.57u l=23.57u
+XCOA VG BPA cap_cmim w=23.57u l=23.57u   $ C_o, one more unit, so C_o/C_s follows unit matching
+XCOB VG BPB cap_cmim w=23.57u l=23.57u   $ as XCOA
 
 * BOTTOM-PLATE SWITCHES
 * NMOS carries the 0 to 0.5 V of a healthy string, PMOS takes over up to the

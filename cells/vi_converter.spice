@@ -18,9 +18,9 @@ XMF y vg vr VSS sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ 
 * Each switch is scaled with its segment, so R_on stays about 3 % of the segment it
 * shorts and only scales the step. The smallest switch sits lowest, where V_GS is largest.
 XRF1 vr rf1 VSS rppd w=0.5u l=98.4u   $ fixed 0.84*R0, less the closed switches at code 16
-XRF2 rf1 rf2 VSS rppd w=0.5u l=98.4u
-XRF3 rf2 rf3 VSS rppd w=0.5u l=98.4u
-XRF4 rf3 r1 VSS rppd w=0.5u l=98.4u
+XRF2 rf1 rf2 VSS rppd w=0.5u l=98.4u   $ as XRF1
+XRF3 rf2 rf3 VSS rppd w=0.5u l=98.4u   $ as XRF1
+XRF4 rf3 r1 VSS rppd w=0.5u l=98.4u   $ as XRF1
 XRS1 r1 r2 VSS rppd w=0.5u l=4.45u   $ 1 % of R0
 XRS2 r2 r4 VSS rppd w=0.5u l=9.17u   $ 2 % of R0
 XRS4 r4 r8 VSS rppd w=0.5u l=18.62u   $ 4 % of R0
@@ -60,15 +60,15 @@ XMPE pe x VDD VDD sg13_hv_pmos w=150u l=4u ng=50 as=29.64p ad=28.5p ps=175.76u p
 * One PMOS unit feeds two NMOS units through a self-biased cascode. The gate n sits
 * I*R_n above m and biases every NMOS cascode.
 XMCR n y pr VDD sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ cascode at the core density
-XMPR pr x VDD VDD sg13_hv_pmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPR pr x VDD VDD sg13_hv_pmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ one 1 uA unit of 3/4u
 XRN1 n nr VSS rppd w=0.5u l=216.3u   $ R_n 220 kohm, 0.22 V at 1 uA
-XRN2 nr m VSS rppd w=0.5u l=216.3u
+XRN2 nr m VSS rppd w=0.5u l=216.3u   $ as XRN1
 XMCN m n nd VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ cascode, weak inversion
 XMND nd m VSS VSS sg13_hv_nmos w=4u l=8u ng=2 as=1.52p ad=0.76p ps=9.52u pd=4.76u   $ two 0.5 uA fingers of 2/8u, V_GS about 0.79 V at tt
 
 * SUNK OUTPUTS
 XMCREF IREF n nref VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ 0.5 uA
-XMNREF1 nref m VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNREF1 nref m VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.5 uA, one 2/8u unit
 XMCOTA IBIAS_OTA n nota VSS sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ 2 uA
 XMNOTA nota m VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.28p ad=1.52p ps=14.28u pd=9.52u   $ four 0.5 uA fingers of 2/8u
 XMCCMP IBIAS_CMP n ncmp VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ 1 uA

@@ -39,9 +39,11 @@ project exercises the case today.
      - ``startup`` (row ``startup``) from the ramp at every corner. Its variants 1 to
        6 (VINT at either rail, RSTN before the ramp, RSTN pulses in an up and a down
        sub-period, a forced stall of every copy cell) are in the deck and run by
-       ``make startup-cases``, outside CI because of their CPU time; they have not
-       been run yet. The logic bench (row ``logic_bench``) checks the slot after
-       reset against CMP.
+       ``make startup-cases``, outside CI because of their CPU time. All six were
+       run once at tt and settled (``doc/notes.md``, start-up variants), variant 3
+       only after the watchdog restarted the loop, 215 us after the ramp. They were
+       not run at the other corners. The logic bench (row ``logic_bench``) checks
+       the slot after reset against CMP.
    * - R3
      - The held current depends on the slot length when calibration disturbs the
        hold node, so I_int differs between phases.
@@ -98,7 +100,8 @@ project exercises the case today.
        within a packet.
      - Review case ``filter_thermistor`` (``make review-cases``, tt): 100 pF
        across the thermistor alone moved M by 8.7e-6, and 100 pF on every sense
-       pin by 1.4e-4. Larger capacitors were not run.
+       pin by 1.4e-4, where the model gives 1.1e-4. Larger capacitors were not
+       run.
    * - S2
      - A very cold or open thermistor makes a packet whose kick outlasts the
        blanking window, so the comparator accepts a false edge.

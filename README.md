@@ -77,7 +77,9 @@ Supply current at tt is the top run's average on VDD from the release of RSTN, w
 the 50 uA excitation included. The planted fault that is to move a model figure is
 not entered yet, because the resolution row misses without it (`signoff/pending`).
 
-Run time: run F took 54 minutes on 8 cores (signoff's spec group 3,070 s). The
+Run time: run F took 54 minutes on 8 cores (signoff's spec group 3,070 s). Run G,
+the same on commit baa2761 in a fresh clone, took 55 minutes (spec group 3,116 s) and
+gave the same figures. The
 whole-circuit decks run four phases, and the model check adds one whole-circuit run
 at each corner. The quieter converter of commit c37815f made the whole run 62 minutes.
 
