@@ -7,18 +7,37 @@ RTH ?= 0.55
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 VVP := build/rtl/sequencer.vvp
 GDS := build/layout/isrc.gds
+GATES := build/gates/sequencer.spice
 
 .PHONY: all build sim test pytest signoff bench logic startup-cases crossings clean
 
 all: build
 
 # BUILD
-# The decks load the sequencer from build/rtl through d_cosim.
-build: $(VVP) $(GDS)
+# The decks load the sequencer from build/rtl through d_cosim. The gates deck
+# simulates the routed sequencer from build/gates.
+build: $(VVP) $(GDS) $(GATES)
 
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $(RTL)
+
+# ROUTED SEQUENCER
+# The stock flow in a folder of its own, so that the flow bench can run beside the
+# decks that read this netlist. The ports follow the order of the gates deck.
+GATES_FLOW := build/gates/flow
+GATES_RESULTS := $(GATES_FLOW)/results/ihp-sg13g2/sequencer/base
+GATES_PORTS := cmp restart rstn mode[1] mode[0] s_refp s_refn s_ntcp s_ntcn s_oa s_ob \
+  cal1 del1 cal2 del2 cal3 pre out VDD VSS
+
+.PHONY: gates
+gates: $(GATES)
+
+$(GATES): rtl/sequencer.sv $(wildcard flow/*) igualperiod/routed.py
+	mkdir -p $(dir $@)
+	flow/run.sh $(GATES_FLOW) > build/gates/flow.txt
+	$(PYTHON) -m igualperiod.routed $(GATES_RESULTS)/6_final.cdl $(GATES_RESULTS)/6_final.spef \
+	  $@ --ports '$(GATES_PORTS)'
 
 # LAYOUT
 # The isrc core from the kit's PCells. The PCell library writes temporary files on

@@ -36,6 +36,20 @@ module sequencer_tb;
     end
   end
 
+  // OUT is low while the loop is reset and then has an edge wherever the level
+  // rule below changes, so its level is the rule's, inverted when CMP was high at
+  // the release.
+  logic polarity;
+
+  always @(posedge rstn or negedge restart)
+    if (rstn && !restart) polarity = cmp;
+
+  // Every change of OUT within one CMP edge's time step is counted, so a pulse of
+  // zero width between the edge and the registers' update is seen.
+  int out_changes;
+
+  always @(out) out_changes++;
+
   // CHECKS
   int failures;
   int reset_unknown;
@@ -74,6 +88,7 @@ module sequencer_tb;
     expect_bit("cal2", cal2, run_n & ~cmp & ~odd);
     expect_bit("cal3", cal3, run_n & ~cmp & odd);
     expect_bit("s_oa", s_oa, ~cmp);
+    if (!run_n) expect_bit("out", out, 1'b0);
     expect_bit("s_ob", s_ob, (mode == 2'b10) ? ~cmp : 1'b0);
 
     // one plate switch at a time: low terminal while the current goes up
@@ -83,21 +98,21 @@ module sequencer_tb;
         expect_bit("s_refn", s_refn, ~cmp);
         expect_bit("s_ntcp", s_ntcp, cmp);
         expect_bit("s_ntcn", s_ntcn, 1'b0);
-        expect_bit("out", out, cmp);
+        if (run_n) expect_bit("out", out, cmp ^ polarity);
       end
       1: begin
         expect_bit("s_refp", s_refp, ~cmp);
         expect_bit("s_refn", s_refn, cmp);
         expect_bit("s_ntcp", s_ntcp, 1'b0);
         expect_bit("s_ntcn", s_ntcn, 1'b0);
-        expect_bit("out", out, odd);
+        expect_bit("out", out, odd ^ polarity);
       end
       default: begin
         expect_bit("s_refp", s_refp, 1'b0);
         expect_bit("s_refn", s_refn, 1'b0);
         expect_bit("s_ntcp", s_ntcp, ~cmp);
         expect_bit("s_ntcn", s_ntcn, cmp);
-        expect_bit("out", out, odd);
+        expect_bit("out", out, odd ^ polarity);
       end
     endcase
   endtask
@@ -112,8 +127,15 @@ module sequencer_tb;
   task automatic toggle_cmp(input int count);
     repeat (count) begin
       #($urandom(seed) % 40 + 20);
+      out_changes = 0;
       cmp = ~cmp;
       settle_and_check();
+      if (out_changes > 1) begin
+        failures++;
+        if (failures <= 20)
+          $display("FAIL %0t ns: OUT changed %0d times at one CMP edge (phase %0d, rises %0d)",
+                   $time, out_changes, model_phase(), rises);
+      end
     end
   endtask
 

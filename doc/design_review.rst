@@ -270,3 +270,9 @@ exercises each case, and says plainly where a case is still open.
      - No calibration amplifier is used, so this loop is not built. The VPARK
        buffer has its own stability bench.
      - Project row ``pm_vpark`` (``vpark_loop``) at every corner.
+   * - OUT pulse
+     - OUT, a mux of CMP and a register, pulsed 0.14 to 0.37 ns into 100 fF
+       at an offset boundary (``gates``, every corner).
+     - minor
+     - OUT is the XOR of a rising-edge and a falling-edge register.
+     - Project row ``out_edges`` at every corner, and ``logic_bench``.

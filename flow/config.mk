@@ -27,10 +27,18 @@ export PLACE_DENSITY = 0.4
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
+# PLACEMENT
+# Timing-driven global placement stops in the resizer (RSZ-2008, "wire step options
+# empty") on this netlist, so placement is driven by wire length alone.
+export GPL_TIMING_DRIVEN = 0
+
 # CLOCK TREE
-# The kit's Liberty allows a fanout of 8, on the tree too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The kit's Liberty allows a fanout of 8, on the tree too. CMP also feeds the
+# gates of the control outputs, which CTS takes for subtrees of the clock. Its
+# latency balancing delays them by a chain of buffers to the registers' insertion
+# delay and spends the controls' 2 ns, so it is turned off.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -no_insertion_delay
 
 # FINISH
 # Decap cells are left out of the fill.

@@ -58,8 +58,15 @@ set_input_delay -clock cmp -min 0 [get_ports {mode[*]}]
 # bench), and after a forced edge the blanking of 0.8 us comes first, so 100 ns is
 # kept for -max. RSTN must stay low for at least 5 us, past the kick of the
 # selector's jump to the offset phase.
-set_input_delay -clock cmp -max [expr {$clk_period - 100}] [get_ports {rstn restart}]
-set_input_delay -clock cmp -min 20 [get_ports {rstn restart}]
+# OUT's falling-edge register needs the same margins against the falling edges.
+# The release keeps them from the last and the next edge whatever its direction, so
+# it is timed against each direction on its own and never from one to the other.
+foreach edge {{} -clock_fall} {
+  set_input_delay -clock cmp {*}$edge -max [expr {$clk_period - 100}] -add_delay [get_ports {rstn restart}]
+  set_input_delay -clock cmp {*}$edge -min 20 -add_delay [get_ports {rstn restart}]
+}
+set_false_path -rise_from [get_clocks cmp] -through [get_ports {rstn restart}] -fall_to [get_clocks cmp]
+set_false_path -fall_from [get_clocks cmp] -through [get_ports {rstn restart}] -rise_to [get_clocks cmp]
 
 # RELEASE TO OUTPUTS
 # A release moves PRE and the current-source slots with no CMP edge. These

@@ -2,7 +2,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-run=$root/build/flow
+run=$(realpath -m "${1:-$root/build/flow}")
 
 fail() {
   echo "flow: $*" >&2
@@ -17,13 +17,14 @@ platform_lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 
 # STOCK FLOW
 # The flow runs in its own folder, so nothing is written under FLOW_HOME. It stops
-# at the final report and GDS. Its own lvs target fails as installed, so nothing of
-# it is used.
+# at the final report and GDS, and writes the CDL netlist that the gate-level deck
+# simulates. Its own lvs target fails as installed, so nothing else of it is used.
 rm -rf "$run"
 mkdir -p "$run"
 cd "$run"
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME=. \
-    NUM_CORES=2 OPENROAD_EXE="$openroad" YOSYS_EXE="$yosys" finish > flow.log 2>&1; then
+    NUM_CORES=2 OPENROAD_EXE="$openroad" YOSYS_EXE="$yosys" \
+    finish results/ihp-sg13g2/sequencer/base/6_final.cdl > flow.log 2>&1; then
   tail -n 40 flow.log >&2
   fail "the stock flow failed, see $run/flow.log"
 fi

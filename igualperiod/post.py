@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from igualperiod import benchio, host
+from igualperiod import benchio, host, pattern
 
 PACKETS = 16                # MODE 01 and 10
 SKIP = 8
@@ -89,7 +89,123 @@ def packets_to_settle(times, settled, start):
     return int(np.count_nonzero((times > start) & (times <= settled)))
 
 
-BENCHES = {"top": top, "startup": startup}
+# GATES
+MERGE_S = 50e-9             # events this close share one window: a restart and its forced edge
+MIN_BOUNDARIES = 1          # of each kind, or the record is too short
+GATE_LOADS = {"pin1": "100ff", "pin2": "5pf"}
+
+
+def gates(folder):
+    deck = benchio.deck_params(folder / "run.sp")
+    threshold = 0.5 * deck["vlogic"]
+    mode = 2 * int(deck["mode1"]) + int(deck["mode0"])
+    events = control_events(
+        edge_dump(folder / "edges_cmp.txt", threshold),
+        edge_dump(folder / "edges_rstn.txt", threshold),
+        edge_dump(folder / "edges_restart.txt", threshold))
+
+    figures = {"out_edge_errors": 0}
+    for pin, load in GATE_LOADS.items():
+        crossings, _ = benchio.read_edge_dump(folder / f"edges_{pin}.txt")
+        judged = judge_out(events, crossings, mode)
+        if min(judged["boundaries"]) < MIN_BOUNDARIES:
+            raise host.RecordError(
+                f"the record passes {judged['boundaries']} boundaries out of the offset, "
+                f"reference and thermistor phases, fewer than {MIN_BOUNDARIES} of each")
+        figures["out_edge_errors"] += judged["errors"]
+        figures[f"edge_errors_{load}"] = judged["errors"]
+        figures[f"boundary_errors_{load}"] = judged["boundary_errors"]
+        figures[f"out_edges_{load}"] = crossings.size
+    figures["boundaries"] = sum(judged["boundaries"])
+    return figures
+
+
+def edge_dump(path, threshold):
+    """Edge times of a logic signal and whether each one rises."""
+    times, levels = benchio.read_edge_dump(path)
+    rising = levels > threshold
+    if np.any(rising[1:] == rising[:-1]):
+        index = int(np.argmax(rising[1:] == rising[:-1])) + 1
+        raise host.RecordError(f"{path}: edge {index} goes the same way as the one before")
+    return times, rising
+
+
+def control_events(cmp, rstn, restart):
+    """Comparator edges and changes of the sequencer's reset, in time order.
+
+    Each event is (time, kind) with kind rise or fall for CMP, hold when the loop is
+    reset (RSTN low or RESTART high) and release when it runs again. RSTN starts low
+    and RESTART low.
+    """
+    changes = [(time, "rstn", up) for time, up in zip(*rstn)]
+    changes += [(time, "restart", up) for time, up in zip(*restart)]
+    level = {"rstn": False, "restart": False}
+    running = False
+    events = []
+    for time, name, up in sorted(changes):
+        level[name] = up
+        now = level["rstn"] and not level["restart"]
+        if now != running:
+            events.append((time, "release" if now else "hold"))
+            running = now
+    events += [(time, "rise" if up else "fall") for time, up in zip(*cmp)]
+    return sorted(events)
+
+
+def judge_out(events, crossings, mode):
+    """OUT crossings against the pattern, window by window from the first release.
+
+    A window opens at an event and holds every event within MERGE_S of its start.
+    Each window must hold exactly the edges that the pattern puts there. A reset may
+    add one edge, since OUT goes low then.
+    """
+    releases = [time for time, kind in events if kind == "release"]
+    if not releases:
+        raise host.RecordError("the sequencer is never released from reset")
+    events = [event for event in events if event[0] >= releases[0]]
+    crossings = np.asarray(crossings, dtype=float)
+
+    windows = []
+    for time, kind in events:
+        if not windows or time - windows[-1]["start"] > MERGE_S:
+            windows.append({"start": time, "events": [], "expected": 0, "reset": False,
+                            "boundary": None})
+        windows[-1]["events"].append(kind)
+
+    sequencer = pattern.Sequencer(mode)
+    running = False
+    boundaries = [0, 0, 0]
+    for window in windows:
+        for kind in window["events"]:
+            if kind == "release":
+                running = True
+            elif kind == "hold":
+                running = False
+                sequencer.reset()
+                window["reset"] = True
+            elif running and kind == "rise":
+                ending = sequencer.phase
+                edge, boundary = sequencer.rising()
+                window["expected"] += edge
+                if boundary:
+                    window["boundary"] = ending
+                    boundaries[ending] += 1
+            elif running and kind == "fall":
+                window["expected"] += sequencer.falling()
+
+    starts = np.array([window["start"] for window in windows])
+    counts = np.diff(np.searchsorted(crossings, np.append(starts, np.inf)))
+    errors = boundary_errors = 0
+    for window, count in zip(windows, counts):
+        allowed = (window["expected"], window["expected"] + 1) if window["reset"] else (window["expected"],)
+        error = min(abs(int(count) - value) for value in allowed)
+        errors += error
+        if window["boundary"] is not None:
+            boundary_errors += error
+    return {"errors": errors, "boundary_errors": boundary_errors, "boundaries": boundaries}
+
+
+BENCHES = {"top": top, "startup": startup, "gates": gates}
 
 
 def main(argv):

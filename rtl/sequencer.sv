@@ -34,8 +34,10 @@ module sequencer (
   logic [1:0]  phase;
   logic [14:0] cycles;          // comparator cycles in this phase, two packets each
   logic        odd;             // parity of the cycle, picks the copy cell calibrated in the down slot
-  logic        toggle;          // OUT in the reference and thermistor phases
   logic [14:0] last_cycle;
+  logic        at_last;         // this rising edge ends the phase
+  logic        out_rise;        // OUT's share of the rising edges
+  logic        out_fall;        // OUT's share of the falling edges
 
   assign run_n = rstn & ~restart;
 
@@ -46,6 +48,8 @@ module sequencer (
     else                                 last_cycle = 15'h7fff;
   end
 
+  assign at_last = (cycles == last_cycle);
+
   // STATE
   // Every register is cleared while RSTN is low or the watchdog restarts the loop,
   // so the first packet after either is the first of an offset phase.
@@ -54,11 +58,9 @@ module sequencer (
       phase  <= PH_OFF;
       cycles <= '0;
       odd    <= 1'b0;
-      toggle <= 1'b0;
     end else begin
       odd    <= ~odd;
-      toggle <= ~toggle;
-      if (cycles == last_cycle) begin
+      if (at_last) begin
         cycles <= '0;
         phase  <= (phase == PH_NTC) ? PH_OFF : phase + 2'd1;
       end else begin
@@ -103,8 +105,26 @@ module sequencer (
   assign cal3 = run_n & ~cmp & odd;
 
   // OUTPUT
-  // OUT follows every packet in the offset phase and every second packet elsewhere,
-  // so the offset phase is recognised by its shorter period.
-  assign out = (phase == PH_OFF) ? cmp : toggle;
+  // OUT toggles at every packet in the offset phase and at every second packet
+  // elsewhere, so the offset phase is recognised by its shorter period. It has no
+  // edge at the rising edges that open and close the offset phase. Every CMP edge
+  // toggles at most one of two registers, one for each direction, and OUT is their
+  // XOR, so it never pulses. A mux of CMP and a register clocked by CMP would pulse
+  // at a boundary, where CMP arrives a clock-to-output delay before the select.
+  always_ff @(posedge cmp or negedge run_n) begin
+    if (!run_n)
+      out_rise <= 1'b0;
+    else if (!(at_last && (phase == PH_OFF || phase == PH_NTC)))
+      out_rise <= ~out_rise;
+  end
+
+  always_ff @(negedge cmp or negedge run_n) begin
+    if (!run_n)
+      out_fall <= 1'b0;
+    else if (phase == PH_OFF)
+      out_fall <= ~out_fall;
+  end
+
+  assign out = out_rise ^ out_fall;
 
 endmodule

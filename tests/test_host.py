@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from igualperiod import pattern
 from igualperiod.host import RecordError, classify, decode, main, read_record
 
 CASES = Path(__file__).parent / "cases"
@@ -334,22 +335,23 @@ FIRST_CROSSING_S = 1.5e-6
 DISTURBED = 1.3
 
 
-def sequencer_record(total_packets, stalls=(), n_packets=16, periods=steady()):
-    """OUT edges of the RTL's sequencer from RSTN, with watchdog restarts.
+def sequencer_record(total_packets, stalls=(), periods=steady()):
+    """OUT edges of the sequencer in MODE 01 from RSTN, with watchdog restarts.
 
     Each packet numbered in stalls never ends. After WATCHDOG_S the restart clears the
-    sequencer and OUT follows CMP, and CMP next changes PRESET_S + FIRST_CROSSING_S
+    sequencer and OUT goes low, and CMP next changes PRESET_S + FIRST_CROSSING_S
     later. Every packet of the cycle in which the stall falls is DISTURBED times
     longer, so a reading that used one of them is wrong. Returns the edge times and
     levels, and the time at which each offset phase starts.
     """
     def run(disturbed):
-        last_cycle = n_packets // 2 - 1
-        phase = cycles = toggle = cmp = out = packet = 0
+        sequencer = pattern.Sequencer(mode=1)
+        cmp = out = 0
         time = 0.0
         times, levels, offset_starts = [], [], [0.0]
         cycle_start = 0
         stalled_cycles = []
+        packet = 0
 
         def emit(level):
             nonlocal out
@@ -361,21 +363,21 @@ def sequencer_record(total_packets, stalls=(), n_packets=16, periods=steady()):
         for count in range(total_packets):
             cmp ^= 1
             if cmp:
-                toggle ^= 1
-                if cycles == last_cycle:
-                    cycles, packet = 0, 0
-                    phase = (phase + 1) % 3
-                    if phase == 0:
+                edge, boundary = sequencer.rising()
+                if boundary:
+                    packet = 0
+                    if sequencer.phase == pattern.OFFSET:
                         offset_starts.append(time)
                         cycle_start = count
-                else:
-                    cycles += 1
-            emit(cmp if phase == 0 else toggle)
+            else:
+                edge = sequencer.falling()
+            emit(out ^ edge)
 
             if count in stalls:
                 time += WATCHDOG_S
-                phase = cycles = toggle = packet = 0
-                emit(cmp)
+                sequencer.reset()
+                packet = 0
+                emit(0)
                 time += PRESET_S + FIRST_CROSSING_S
                 offset_starts.append(time)
                 stalled_cycles.append(range(cycle_start, count))
@@ -383,7 +385,7 @@ def sequencer_record(total_packets, stalls=(), n_packets=16, periods=steady()):
                 continue
 
             scale = DISTURBED if any(count in cycle for cycle in disturbed) else 1.0
-            time += scale * periods(phase, packet)
+            time += scale * periods(sequencer.phase, packet)
             packet += 1
         return np.array(times), np.array(levels), offset_starts, stalled_cycles
 
@@ -411,7 +413,7 @@ def test_sequencer_model_without_restart():
 
 @pytest.mark.parametrize("phase, packet", [(1, 5), (1, 6), (2, 3), (2, 10), (2, 15)])
 def test_restart_in_the_middle(phase, packet):
-    without, _, _ = sequencer_record(CYCLE * 4, n_packets=N_SHORT)
+    without, _, _ = sequencer_record(CYCLE * 4)
     times, _, offset_starts = sequencer_record(CYCLE * 4, stalls=[packet_at(1, phase, packet)])
 
     # The first cycle is whole and comes before the restart.

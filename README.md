@@ -120,6 +120,8 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`, whol
 
     make test
 
+`make build` also takes the sequencer through the stock flow into `build/gates`,
+whose routed netlist with its extracted wire loads the gates bench simulates.
 `make bench BENCH=isrc CORNER=slow_cold` runs one bench at one corner while designing.
 Outside CI, `make model-sweeps`, `make review-cases`, `make startup-cases` and
 `make crossings` run the longer records and the design review's cases, and
@@ -133,7 +135,7 @@ Outside CI, `make model-sweeps`, `make review-cases`, `make startup-cases` and
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench |
 | igualperiod/ | host decoder, trim, model of errors and noise, bench scripts (Python) |
-| flow/ | configuration, constraints and script of the sequencer's stock OpenROAD flow |
+| flow/ | configuration, constraints and script of the sequencer's stock OpenROAD flow, whose CDL and SPEF `igualperiod/routed.py` turns into the gates bench's netlist |
 | layout/ | KLayout Python script that draws the isrc core from the kit's PCells, and its plot |
 | crossings/ | corner crossings for the blocks' short benches, run outside CI by `make crossings` |
 | tests/ | pytest, with cases written here in tests/cases and planted faults in tests/faults |

@@ -19,7 +19,7 @@ reference is needed.
 | EXC | VDD | output | excitation current, 50 uA into the series string |
 | REFP, REFN | VDD | input | Kelvin sense of the reference resistor |
 | NTCP, NTCN | VDD | input | Kelvin sense of the thermistor |
-| OUT | VDDL | output | period-modulated output to the host timer |
+| OUT | VDDL | output | period-modulated output to the host timer, low while RSTN is low and during a watchdog restart |
 | RSTN | VDDL | input | reset, active low. It presets the current source and starts an offset phase. It must stay low for at least 40 us after VDD is up, which the first preset needs at slow_cold, and for at least 5 us at any later reset |
 | MODE<1:0> | VDDL | input | 00 and 11 product (N_p = 65,536), 01 short phases (N_p = 16), 10 short phases with the pedestal doubled for the trim. MODE may change only while RSTN is low |
 | TRIM<4:0> | VDD | input | static trim code of the integration current, from the PMIC's trim register |
@@ -32,14 +32,16 @@ Every accepted comparator edge closes one packet. In the reference phase the bot
 plate of C_s steps between REFP and REFN, in the thermistor phase between NTCP and
 NTCN, and in the offset phase between REFN and NTCP. OUT toggles at every packet in
 the offset phase and at every second packet in the other two, so the host finds the
-offset phase by its shorter half-period and counts N_p packets from there. The host
-skips eight packets after each boundary and, in the product, averages over exactly
-100 ms.
+offset phase by its shorter half-period and counts N_p packets from there. OUT has no
+edge at the rising comparator edges that open and close an offset phase. It changes
+only at comparator edges and at most once at each, because it is the XOR of two
+registers, one toggled by rising and one by falling edges. The host skips eight
+packets after each boundary and, in the product, averages over exactly 100 ms.
 
 A watchdog in the comparator restarts the loop after about 200 us without an edge
 (162 to 205 us over the corners, comparator bench). The restart presets the hold
 capacitors for about 7 us and starts a new offset phase, so the host must discard
-the frame in which it occurs. At power-up RSTN must stay low for at least 40 us
+the frame in which it occurs. OUT goes low at the restart if it was high. At power-up RSTN must stay low for at least 40 us
 after VDD, which the preset of the hold capacitors needs at slow_cold.
 
 ## Trim

@@ -79,6 +79,48 @@ from the schematic at tt unless a note says otherwise.
   compiled sequencer ran with every d_cosim output at 0, and ngspice printed only
   "Unable to open input file". Debug copies now keep the link.
 
+## Sequencer in gates
+
+- **OUT pulsed at an offset boundary.** OUT was a mux of CMP and a register clocked
+  by CMP, selected by the phase register. At the rising edge that opens or closes an
+  offset phase, CMP and the registers reach the mux at different times, so OUT can
+  move twice. The whole-circuit decks run the RTL with no delay and load OUT with
+  5 pF, so none of them saw it. The gates bench (the routed sequencer on the kit's
+  cells) showed it on the sequencer of commit 8668de3 with that commit's flow
+  settings: at the rising edge that opens the offset phase after the thermistor
+  phase the 100 fF output crossed VDDL/2 twice, 0.21, 0.37 and 0.14 ns apart at tt,
+  slow_cold and fast_hot (the tt and fast_hot runs with steps of up to 20 ns), and
+  the 5 pF output did not cross. The edges that close an offset phase showed no
+  pulse on this routed netlist. OUT is now the XOR of two registers, one toggled by
+  rising and one by falling CMP edges, so exactly one XOR input moves at any edge,
+  and OUT is low while the loop is reset, where it followed CMP before. The edges
+  are where they were, so the host decoder is unchanged. The logic bench now also
+  counts OUT's changes within one CMP edge's time step, which finds the mux in the
+  RTL.
+- **Stock flow stopped in the resizer.** With the falling-edge register, timing-driven
+  global placement stopped with RSZ-2008 ("wire step options empty"). Without it the
+  control outputs missed their 2 ns at the slow corner (-0.42 to -0.55 ns), and the
+  repair after global routing stopped with ODB-0445 on a clock net's non-default
+  rule. CTS takes the gates that CMP drives for subtrees of the clock, and its
+  latency balancing put 8 to 11 delay buffers in front of them. The flow now places
+  by wire length and runs CTS with `-no_insertion_delay`, and the flow bench gives
+  0.388 and 0.271 ns of setup and hold slack at the slow corner and 1.327 and
+  0.113 ns at the fast one (`make gates`, whose flow is the flow bench's).
+- **Gate-level runs stopped on a time step too small.** Gear and trapezoidal
+  integration both stopped at a register's output in the 24th CMP cycle at tt, and a
+  supply ramp of 20 ns stopped at CMP's input buffer at slow_cold. A 1e12 ohm shunt
+  on every node and a 100 ns ramp carried tt and fast_hot through. Slow_cold still
+  stopped exactly at the breakpoint that starts the 11th CMP edge, after a step of
+  20 ns, with the shunt at 1e10 ohm, with gmin at 1e-10, with 1 ns input edges,
+  with trapezoidal integration (at the 24th edge) and with first-order gear. Steps
+  of at most 5 ns carried it through.
+- **Selector controls move twice at a boundary.** The selector controls are the same
+  kind of function of CMP and the phase register, so at the rising edge that ends a
+  phase s_refn and s_ntcp, or s_refn, or s_ntcp and s_ntcn, move twice in the RTL's
+  function. This was read from the RTL, not simulated. The gates bench loads them
+  with their up shifters but counts only OUT, and the plate's brief visit to the
+  wrong terminal has not been judged.
+
 ## Whole circuit
 
 - **Time step too small during power-up.** With VDD and VDDL ramping together, all
@@ -494,15 +536,14 @@ ratio budget. Larger capacitors were not run.
 
 ### S3, watchdog restart
 
-The hold capacitors were emptied at 150 us, in the first reference phase. The last
-comparator edge came at 147.8 us, the watchdog restarted the loop 191.0 us later at
-338.8 us, and OUT, which had last changed at 140.6 us, showed a gap of 198.2 us
-ending in an edge at the restart, because the cleared sequencer hands OUT to CMP. The
-first crossing came 8.4 us after the restart, and a whole cycle followed from
-347.2 us. The host found the gap, discarded the interrupted cycle and decoded the
-cycle after the restart: M = 0.550704 against 0.550693 without the stall, within the
-record's resolution. The first offset phase after the restart settled inside the
-host's skip of 8 packets at tt. The architecture's rule held.
+The hold capacitors were emptied at 150 us, in the first reference phase. OUT, high
+since 140.6 us, went low at the watchdog's restart at 338.6 us, because the cleared
+sequencer holds OUT low, so it showed a gap of 198.1 us ending in an edge at the
+restart. The first crossing came 8.4 us after the restart, and a whole cycle
+followed from 347.0 us. The host found the gap, discarded the interrupted cycle and
+decoded the cycle after the restart with a ratio error of 0.0019 % of full scale,
+against 0.0002 % without the stall (stall case of `make review-cases` and the top
+bench, both at tt on commit COMMIT). The architecture's rule held.
 
 The host takes a half-period of at least 150 us (the shortest watchdog time is 162 us
 at the corners) as a restart when an offset run follows it directly or after one
