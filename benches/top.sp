@@ -89,6 +89,13 @@ tran 20n $&tstop 0 100n uic
 let vhl = 0.5*v(vddl)[length(v(vddl))-1]
 let vhh = 0.5*v(vdd)[length(v(vdd))-1]
 
+* CMP AT THE RELEASE
+* OUT is low while RSTN is low, so its first edge does not tell which way CMP
+* starts. The trim needs it to count the first offset phase.
+meas tran cmp_release find v(xdut.cmph) at=50u
+let cmp_high = cmp_release gt vhh
+echo "cmp_high_at_release = $&cmp_high"
+
 * OUT EDGES
 * Each edge time and the level after it go to out_edges.txt for the host decoder.
 shell rm -f out_edges.txt

@@ -75,14 +75,13 @@ def run_deck(folder, text):
 
 def simulate(folder, header, netlist, temp, mode, code, phases):
     """Offset and reference packet times of one whole-circuit run."""
-    run_deck(folder, deck_text(header, netlist, temp, mode, code, phases))
+    log = run_deck(folder, deck_text(header, netlist, temp, mode, code, phases))
+    cmp_high = printed_level(log, "cmp_high_at_release", folder)
     times, levels = benchio.after_reset(*benchio.read_edge_dump(folder / "out_edges.txt"))
     vlogic = float(os.environ["SIGNOFF_VLOGIC"])
     benchio.write_record(folder / "out_record.txt", times, levels, 0.5 * vlogic)
     record = host.read_record(folder / "out_record.txt")
-    first_level = 1 - record.start_level
-    return packet_times(record.times, PACKETS, with_reference=(phases > 1),
-                        first_level=first_level)
+    return packet_times(record.times, PACKETS, with_reference=(phases > 1), cmp_high=cmp_high)
 
 
 def direct_iint(folder, header, netlist, temp, code):
@@ -92,7 +91,22 @@ def direct_iint(folder, header, netlist, temp, code):
 
 
 def printed_value(log, name, where):
-    """The one value that a deck printed under a name."""
+    """The one positive value that a deck printed under a name."""
+    value = printed_number(log, name, where)
+    if not value > 0:
+        raise RuntimeError(f"{where}: {name} = {value!r} must be positive")
+    return value
+
+
+def printed_level(log, name, where):
+    """The one logic level, 0 or 1, that a deck printed under a name."""
+    value = printed_number(log, name, where)
+    if value not in (0, 1):
+        raise RuntimeError(f"{where}: {name} = {value!r} is neither 0 nor 1")
+    return bool(value)
+
+
+def printed_number(log, name, where):
     values = [match.group(2) for match in map(benchio.PRINT_LINE.match, log.splitlines())
               if match and match.group(1) == name]
     if len(values) != 1:
@@ -101,21 +115,21 @@ def printed_value(log, name, where):
         value = float(values[0])
     except ValueError:
         raise RuntimeError(f"{where}: {name} = {values[0]!r} is not a number") from None
-    if not (np.isfinite(value) and value > 0):
-        raise RuntimeError(f"{where}: {name} = {values[0]!r} must be positive")
+    if not np.isfinite(value):
+        raise RuntimeError(f"{where}: {name} = {values[0]!r} is not finite")
     return value
 
 
-def packet_times(times, n_packets, skip=8, with_reference=True, first_level=1):
+def packet_times(times, n_packets, skip=8, with_reference=True, cmp_high=False):
     """Mean offset and reference packet times of a record that starts at the reset.
 
-    OUT follows CMP in the offset phase, one packet a half-period, and toggles at
-    every rising CMP edge in the reference phase, two packets a half-period. The
-    phase ends at the rising edge that closes its last cycle, where OUT has no edge,
-    so the half-period at the boundary holds packets of both phases and is never
-    averaged. A first edge of OUT that rises comes from CMP starting low, which
-    leaves one half-period fewer in the offset phase. Counts and spreads are held
-    to the host decoder's rules, so a missing or extra edge fails.
+    OUT has an edge at every CMP edge in the offset phase, one packet a half-period,
+    and at every rising CMP edge in the reference phase, two packets a half-period.
+    The phase ends at the rising edge that closes its last cycle, where OUT has no
+    edge, so the half-period at the boundary holds packets of both phases and is
+    never averaged. CMP high at the release adds a falling edge, and one half-period,
+    to the offset phase. Counts and spreads are held to the host decoder's rules, so
+    a missing or extra edge fails.
     """
     half = host.half_periods(times)
     if half.size < n_packets // 2:
@@ -124,7 +138,7 @@ def packet_times(times, n_packets, skip=8, with_reference=True, first_level=1):
     if not short[0]:
         raise host.RecordError("the record does not open with the offset phase")
 
-    expected = n_packets - 3 if first_level else n_packets - 2
+    expected = n_packets - 2 if cmp_high else n_packets - 3
     offset_end = host.run_end(short, 0)
     if offset_end != expected:
         raise host.RecordError(

@@ -123,21 +123,21 @@ def test_missing_deck_fails(tmp_path):
 
 # TRIM PACKET TIMES
 
-def reset_record(t_off, t_ref, n_packets=16, first_level=1, start=30e-6):
+def reset_record(t_off, t_ref, n_packets=16, cmp_high=False, start=30e-6):
     """OUT from the reset as the sequencer makes it: one packet a half-period in the
     offset phase, the boundary, two packets a half-period in the reference phase,
     and the first half-periods of the thermistor phase at rth_ratio 0.1."""
-    offset = n_packets - 3 if first_level else n_packets - 2
+    offset = n_packets - 2 if cmp_high else n_packets - 3
     t_x = t_off + 0.1 * (t_ref - t_off)
     halves = ([t_off] * offset + [2 * t_off + t_ref] + [2 * t_ref] * (n_packets // 2 - 1)
               + [t_ref + t_x] + [2 * t_x] * 3)
     return np.concatenate([[start], start + np.cumsum(halves)])
 
 
-@pytest.mark.parametrize("first_level", [1, 0])
-def test_packet_times_from_reset(first_level):
-    times = reset_record(2.6e-6, 6.6e-6, first_level=first_level)
-    t_off, t_ref = trimbench.packet_times(times, 16, first_level=first_level)
+@pytest.mark.parametrize("cmp_high", [False, True])
+def test_packet_times_from_reset(cmp_high):
+    times = reset_record(2.6e-6, 6.6e-6, cmp_high=cmp_high)
+    t_off, t_ref = trimbench.packet_times(times, 16, cmp_high=cmp_high)
     assert t_off == pytest.approx(2.6e-6, rel=1e-12)
     assert t_ref == pytest.approx(6.6e-6, rel=1e-12)
 
@@ -171,10 +171,11 @@ def test_short_offset_phase_fails():
         trimbench.packet_times(reset_record(2.6e-6, 6.6e-6, n_packets=8), 16)
 
 
-def test_wrong_first_level_fails():
-    times = reset_record(2.6e-6, 6.6e-6, first_level=0)
-    with pytest.raises(RecordError, match="14 half-periods, 13 expected"):
-        trimbench.packet_times(times, 16, first_level=1)
+@pytest.mark.parametrize("cmp_high, found, expected", [(True, 13, 14), (False, 14, 13)])
+def test_wrong_start_level_fails(cmp_high, found, expected):
+    times = reset_record(2.6e-6, 6.6e-6, cmp_high=not cmp_high)
+    with pytest.raises(RecordError, match=f"{found} half-periods, {expected} expected"):
+        trimbench.packet_times(times, 16, cmp_high=cmp_high)
 
 
 @pytest.mark.parametrize("edge", [5, 12, 17, 19])

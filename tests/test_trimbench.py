@@ -76,6 +76,23 @@ def test_missing_or_garbled_value_fails(log, message):
         trimbench.printed_value(log, "iint_na", "run")
 
 
+@pytest.mark.parametrize("text, level", [("0", False), ("1", True)])
+def test_printed_level_is_read(text, level):
+    log = f"cmp_high_at_release = {text}\nidd_ua = 81\n"
+    assert trimbench.printed_level(log, "cmp_high_at_release", "run") is level
+
+
+@pytest.mark.parametrize("log, message", [
+    ("idd_ua = 81\n", "0 values"),
+    ("cmp_high_at_release = 0.5\n", "neither 0 nor 1"),
+    ("cmp_high_at_release = high\n", "not a number"),
+    ("cmp_high_at_release = 1\ncmp_high_at_release = 0\n", "2 values"),
+])
+def test_missing_or_garbled_level_fails(log, message):
+    with pytest.raises(RuntimeError, match=message):
+        trimbench.printed_level(log, "cmp_high_at_release", "run")
+
+
 def test_isrc_deck_takes_the_code_and_temperature():
     text = trimbench.isrc_deck_text("header.sp", "cells.sp", -40.0, 23)
     lines = text.splitlines()

@@ -97,6 +97,12 @@ from the schematic at tt unless a note says otherwise.
   are where they were, so the host decoder is unchanged. The logic bench now also
   counts OUT's changes within one CMP edge's time step, which finds the mux in the
   RTL.
+- **Trim counted the first offset phase by OUT's level.** The trim bench took the
+  level of OUT's first edge for CMP's level at the release, which sets the count of
+  offset half-periods (13 or 14 in MODE 01). With OUT low in reset its first edge
+  always rises, so at slow_cold, where CMP starts high, the trim refused its record
+  as holding an extra edge (the first whole CI run of this change). The top deck now
+  prints CMP's level at the release, and the trim counts by it.
 - **Stock flow stopped in the resizer.** With the falling-edge register, timing-driven
   global placement stopped with RSZ-2008 ("wire step options empty"). Without it the
   control outputs missed their 2 ns at the slow corner (-0.42 to -0.55 ns), and the
@@ -543,7 +549,7 @@ restart. The first crossing came 8.4 us after the restart, and a whole cycle
 followed from 347.0 us. The host found the gap, discarded the interrupted cycle and
 decoded the cycle after the restart with a ratio error of 0.0019 % of full scale,
 against 0.0002 % without the stall (stall case of `make review-cases` and the top
-bench, both at tt on commit COMMIT). The architecture's rule held.
+bench, both at tt on commit ba66b21). The architecture's rule held.
 
 The host takes a half-period of at least 150 us (the shortest watchdog time is 162 us
 at the corners) as a restart when an offset run follows it directly or after one
