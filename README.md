@@ -28,9 +28,9 @@ REFP REFN NTCP NTCN ──► selector (TGs, C_s, 2 x C_o) ──► VG ─► i
 
 ## Results
 
-Every figure below comes from run F, the whole of `.ci/run` (pytest, then `signoff
-run` on each configuration) on commit 5a07589 in a clean clone with an empty HOME on
-2026-12-23, which ended in SIGNOFF OPEN with exit 0. In the whole-circuit rows every
+Every figure below comes from run H, the whole of `.ci/run` (pytest, then `signoff
+run` on each configuration) on commit 0e23b02 in a clean clone with an empty HOME on
+2026-12-24, which ended in SIGNOFF OPEN with exit 0. In the whole-circuit rows every
 block is a schematic with junction areas and estimated wire loads, except the isrc
 core, which is the extracted layout (capacitance only). Model rows come from the
 model with its parameters from that corner's block simulations. Pending rows are
@@ -39,11 +39,11 @@ those of `signoff/pending`. The datasheet holds the same table.
 | row | limit | figure (tt / slow_cold / fast_hot) | source | state |
 |---|---|---|---|---|
 | function_tt: ratio error at 110 mV | 1 % FS | 0.0002 % | schematic, extracted isrc core | met |
-| function: the same, every corner | 1 % FS | 0.0002 / 0.0014 / 0.0089 % | schematic, extracted isrc core | met |
-| ratio_error at 20 mV | 0.1 % FS | 0.0007 / 0.0014 / 0.0042 % | schematic, extracted isrc core | met |
-| ratio_error at 110 mV | 0.1 % FS | 0.0002 / 0.0014 / 0.0089 % | schematic, extracted isrc core | met |
-| ratio_error at 200 mV | 0.1 % FS | 0.0009 / 0.0006 / 0.0035 % | schematic, extracted isrc core | met |
-| ratio_error_stretch | 0.025 % FS | 0.0089 % worst | schematic, extracted isrc core | stretch, met |
+| function: the same, every corner | 1 % FS | 0.0002 / 0.0022 / 0.0094 % | schematic, extracted isrc core | met |
+| ratio_error at 20 mV | 0.1 % FS | 0.0002 / 0.0003 / 0.0022 % | schematic, extracted isrc core | met |
+| ratio_error at 110 mV | 0.1 % FS | 0.0002 / 0.0022 / 0.0094 % | schematic, extracted isrc core | met |
+| ratio_error at 200 mV | 0.1 % FS | under 0.0001 / under 0.0001 / 0.0024 % | schematic, extracted isrc core | met |
+| ratio_error_stretch | 0.025 % FS | 0.0094 % worst | schematic, extracted isrc core | stretch, met |
 | resolution | 5 uV rms | 27.3 / 26.7 / 27.0 uV | model | pending |
 | resolution_stretch | 2 uV rms | 27.3 uV worst | model | stretch, missed |
 | ota_noise_10k | 30 nV/rtHz | 21.8 / 17.9 / 26.2 | schematic | met |
@@ -55,11 +55,11 @@ those of `signoff/pending`. The datasheet holds the same table.
 | pm_bias | 55 degree | 86.0 / 86.4 / 85.5 (worst of codes 0 and 31) | schematic | met |
 | supply_current | 100 uA | 81.5 uA | schematic, extracted isrc core | met |
 | startup | 1000 us | 55.0 / 79.5 / 66.5 us | schematic, extracted isrc core | met |
-| model_agreement | 200 ppm FS | 5.3 / 8.9 / 67.0 ppm | model and transistors | met |
+| model_agreement | 200 ppm FS | 5.3 / 17.7 / 72.0 ppm | model and transistors | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
 | flow_violations | 0 | 0 | routed sequencer, stock OpenROAD flow | met |
-| flow setup and hold slack, slow corner | 0 ns | 0.305 and 0.310 ns | routed sequencer, 5 % derate | met |
-| flow setup and hold slack, fast corner | 0 ns | 1.286 and 0.127 ns | routed sequencer, 5 % derate | met |
+| flow setup and hold slack, slow corner | 0 ns | 0.388 and 0.271 ns | routed sequencer, 5 % derate | met |
+| flow setup and hold slack, fast corner | 0 ns | 1.327 and 0.113 ns | routed sequencer, 5 % derate | met |
 | one_edge_per_step (project) | exactly 1 | 1 at every corner | schematic, extracted isrc core | met |
 | first_phase_settled (project) | 8 packets | 1 / 8 / 3 | schematic, extracted isrc core | met |
 | blanking_window (project) | 0.8 to 1.8 us | 1.178 / 1.188 / 1.154 | schematic | met |
@@ -70,26 +70,29 @@ those of `signoff/pending`. The datasheet holds the same table.
 | slot_spread (project) | 100 ppm | 484 / 903 / 966 ppm | extracted isrc core | pending |
 | pm_vpark (project) | 55 degree | 90.9 / 91.0 / 90.9 | schematic | met |
 | restart_preset (project) | 5 us | 3.52 / 2.68 / 3.81 | extracted isrc core | met |
+| out_edges (project) | 0 | 0 / 0 / 0 | routed sequencer in gates with its wire loads, OUT into 100 fF and 5 pF | met |
 | isrc: DRC, LVS, extraction | 0 errors, match | 0 errors, LVS match | drawn isrc core | met |
-| planted faults | caught | sequencer parity, hold switch with its path, dummy on the wrong node: all caught | | met |
+| planted faults | caught | sequencer parity, OUT from a mux of CMP, hold switch with its path, dummy on the wrong node: all caught | | met |
 
 Supply current at tt is the top run's average on VDD from the release of RSTN, with
 the 50 uA excitation included. The planted fault that is to move a model figure is
 not entered yet, because the resolution row misses without it (`signoff/pending`).
 
-Run time: run F took 54 minutes on 8 cores (signoff's spec group 3,070 s). Run G,
-the same on commit baa2761 in a fresh clone, took 55 minutes (spec group 3,116 s) and
-gave the same figures. The
-whole-circuit decks run four phases, and the model check adds one whole-circuit run
-at each corner. The quieter converter of commit c37815f made the whole run 62 minutes.
+At 200 mV the thermistor equals the reference resistor, and at tt and slow_cold the
+two phases' mean packets came out equal within the record's 10 ps.
+
+Run time: run H took 72 minutes on 8 cores (signoff's spec group 3,865 s). The
+whole-circuit decks run four phases, the model check adds one whole-circuit run at
+each corner, and the gates bench's run of the routed sequencer takes about 18 minutes
+at each corner.
 
 ## Status
 
 Every block is on transistors, the isrc core is drawn, extracted and simulated back
 in the whole circuit at the three corners, and the sequencer goes through the stock
-OpenROAD flow. The ratio error is within 0.009 % of full scale at every corner, inside
+OpenROAD flow. The ratio error is within 0.0094 % of full scale at every corner, inside
 the stretch limit, and the model of errors and noise agrees with the transistors
-within 67 ppm of full scale. Open, with their best figures in `signoff/pending`:
+within 72 ppm of full scale. Open, with their best figures in `signoff/pending`:
 
 - the current source's up/down mismatch and its slot-length spread (three attempts
   recorded), and the mismatch run, whose samples stop numerically.

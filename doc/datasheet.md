@@ -96,7 +96,10 @@ value. The host classes the elements as follows.
   circuit (schematic, extracted isrc core) reads 0.025 % of reading low, and at
   M = 10 0.46 % low with one comparator edge per step (`make review-cases` at tt,
   decoded by the host that averages whole turns).
-- OUT drives up to 5 pF, the load of every whole-circuit bench.
+- OUT drives up to 5 pF, the load of every whole-circuit bench. The gates bench runs
+  the routed sequencer with OUT into 100 fF and into 5 pF, and OUT crosses VDDL/2
+  only where its pattern does at every CMP edge, phase boundary and restart
+  (out_edges, run H).
 
 ## Noise
 
@@ -106,7 +109,7 @@ comparator's input noise from .noise, kT/C of C_s and of the 5 pF hold capacitor
 through the degenerated copy cells, the relative noise of I_ref and I_exc from .noise
 of the bias converter, and 16 MHz timer quantization, and it simulates product
 phases of 65,536 packets read in 100 ms windows with 1 mV of 50 and 60 Hz on the
-thermistor wires. At tt the model bench gives 27.3 uV rms per reading (run F)
+thermistor wires. At tt the model bench gives 27.3 uV rms per reading (run H)
 against the specification's 5 uV. Almost all of it is 1/f noise of the converter's own I_ref
 mirror and of its core mirror, which reaches T_off through the pedestal, because the
 pedestal charge follows VBG and not I_int. Without that term the model gives 1.6 uV
@@ -117,8 +120,8 @@ was withdrawn (design notes, second quiet converter). The resolution row stands 
 
 ## Results
 
-The figures come from run F, the whole of `.ci/run` on commit 5a07589 in a clean
-clone on 2026-12-23. In the whole-circuit rows every block is a schematic with
+The figures come from run H, the whole of `.ci/run` on commit 0e23b02 in a clean
+clone on 2026-12-24. In the whole-circuit rows every block is a schematic with
 junction areas and estimated wire loads, and the isrc core is the extracted layout
 (capacitance only). Model rows come from the model with parameters from that corner's
 block simulations. Rows marked pending are open, with their reasons in
@@ -127,11 +130,11 @@ block simulations. Rows marked pending are open, with their reasons in
 | row | limit | figure (tt / slow_cold / fast_hot) | source | state |
 |---|---|---|---|---|
 | function_tt: ratio error at 110 mV | 1 % FS | 0.0002 % | schematic, extracted isrc core | met |
-| function: the same, every corner | 1 % FS | 0.0002 / 0.0014 / 0.0089 % | schematic, extracted isrc core | met |
-| ratio_error at 20 mV | 0.1 % FS | 0.0007 / 0.0014 / 0.0042 % | schematic, extracted isrc core | met |
-| ratio_error at 110 mV | 0.1 % FS | 0.0002 / 0.0014 / 0.0089 % | schematic, extracted isrc core | met |
-| ratio_error at 200 mV | 0.1 % FS | 0.0009 / 0.0006 / 0.0035 % | schematic, extracted isrc core | met |
-| ratio_error_stretch | 0.025 % FS | 0.0089 % worst | schematic, extracted isrc core | stretch, met |
+| function: the same, every corner | 1 % FS | 0.0002 / 0.0022 / 0.0094 % | schematic, extracted isrc core | met |
+| ratio_error at 20 mV | 0.1 % FS | 0.0002 / 0.0003 / 0.0022 % | schematic, extracted isrc core | met |
+| ratio_error at 110 mV | 0.1 % FS | 0.0002 / 0.0022 / 0.0094 % | schematic, extracted isrc core | met |
+| ratio_error at 200 mV | 0.1 % FS | under 0.0001 / under 0.0001 / 0.0024 % | schematic, extracted isrc core | met |
+| ratio_error_stretch | 0.025 % FS | 0.0094 % worst | schematic, extracted isrc core | stretch, met |
 | resolution | 5 uV rms | 27.3 / 26.7 / 27.0 uV | model | pending |
 | resolution_stretch | 2 uV rms | 27.3 uV worst | model | stretch, missed |
 | ota_noise_10k | 30 nV/rtHz | 21.8 / 17.9 / 26.2 | schematic | met |
@@ -143,11 +146,11 @@ block simulations. Rows marked pending are open, with their reasons in
 | pm_bias | 55 degree | 86.0 / 86.4 / 85.5 (worst of codes 0 and 31) | schematic | met |
 | supply_current | 100 uA | 81.5 uA | schematic, extracted isrc core | met |
 | startup | 1000 us | 55.0 / 79.5 / 66.5 us | schematic, extracted isrc core | met |
-| model_agreement | 200 ppm FS | 5.3 / 8.9 / 67.0 ppm | model and transistors | met |
+| model_agreement | 200 ppm FS | 5.3 / 17.7 / 72.0 ppm | model and transistors | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
 | flow_violations | 0 | 0 | routed sequencer, stock OpenROAD flow | met |
-| flow setup and hold slack, slow corner | 0 ns | 0.305 and 0.310 ns | routed sequencer, 5 % derate | met |
-| flow setup and hold slack, fast corner | 0 ns | 1.286 and 0.127 ns | routed sequencer, 5 % derate | met |
+| flow setup and hold slack, slow corner | 0 ns | 0.388 and 0.271 ns | routed sequencer, 5 % derate | met |
+| flow setup and hold slack, fast corner | 0 ns | 1.327 and 0.113 ns | routed sequencer, 5 % derate | met |
 | one_edge_per_step (project) | exactly 1 | 1 at every corner | schematic, extracted isrc core | met |
 | first_phase_settled (project) | 8 packets | 1 / 8 / 3 | schematic, extracted isrc core | met |
 | blanking_window (project) | 0.8 to 1.8 us | 1.178 / 1.188 / 1.154 | schematic | met |
@@ -158,8 +161,9 @@ block simulations. Rows marked pending are open, with their reasons in
 | slot_spread (project) | 100 ppm | 484 / 903 / 966 ppm | extracted isrc core | pending |
 | pm_vpark (project) | 55 degree | 90.9 / 91.0 / 90.9 | schematic | met |
 | restart_preset (project) | 5 us | 3.52 / 2.68 / 3.81 | extracted isrc core | met |
+| out_edges (project) | 0 | 0 / 0 / 0 | routed sequencer in gates with its wire loads, OUT into 100 fF and 5 pF | met |
 | isrc: DRC, LVS, extraction | 0 errors, match | 0 errors, LVS match | drawn isrc core | met |
-| planted faults | caught | sequencer parity, hold switch with its path, dummy on the wrong node: all caught | | met |
+| planted faults | caught | sequencer parity, OUT from a mux of CMP, hold switch with its path, dummy on the wrong node: all caught | | met |
 
 The isrc core measures 190.00 x 112.82 um (21,436 um2), drawn from the kit's PCells
 by `layout/isrc.py`.
@@ -170,14 +174,14 @@ by `layout/isrc.py`.
 
 The curves are drawn by `make plots` from `make model-sweeps CORNER=tt` (the model
 with parameters from the tt block simulations, on commit c9ecc4b) and from the
-values of run F.
+values of run F, the whole of `.ci/run` on commit 5a07589 on 2026-12-23.
 
 ![ratio error against M](ratio_error.png)
 
 The model's line stays within 7 ppm of full scale from M = 0 to 1. The transistor
-points are the magnitudes that the ratio_error row judges. At rth_ratio 0.55 the
-model and the transistors agree within 5.3, 8.9 and 67.0 ppm at tt, slow_cold and
-fast_hot (model_agreement, run F).
+points are the magnitudes that the ratio_error row judges, from run F. At rth_ratio
+0.55 the model and the transistors agree within 5.3, 17.7 and 72.0 ppm at tt,
+slow_cold and fast_hot (model_agreement, run H).
 
 ![resolution against the phase window](resolution.png)
 

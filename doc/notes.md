@@ -101,8 +101,9 @@ from the schematic at tt unless a note says otherwise.
   level of OUT's first edge for CMP's level at the release, which sets the count of
   offset half-periods (13 or 14 in MODE 01). With OUT low in reset its first edge
   always rises, so at slow_cold, where CMP starts high, the trim refused its record
-  as holding an extra edge (the first whole CI run of this change). The top deck now
-  prints CMP's level at the release, and the trim counts by it.
+  as holding an extra edge (the whole CI run of commit ba66b21). The top deck now
+  prints CMP's level at the release, and the trim counts by it: iint_trim 0.27, 0.89
+  and 0.74 % at tt, slow_cold and fast_hot in the whole CI run of commit 0e23b02.
 - **Stock flow stopped in the resizer.** With the falling-edge register, timing-driven
   global placement stopped with RSZ-2008 ("wire step options empty"). Without it the
   control outputs missed their 2 ns at the slow corner (-0.42 to -0.55 ns), and the
