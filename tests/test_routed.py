@@ -6,8 +6,44 @@ from igualperiod.routed import NetlistError, main, read_cdl, read_spef_caps, wri
 
 CASES = Path(__file__).parent / "cases"
 CDL = CASES / "routed_small.cdl"
-SPEF = CASES / "routed_small.spef"
 PORTS = ["z", "a", "q[0]", "VDD", "VSS"]
+
+# The parasitics of routed_small.cdl in the form of the flow's SPEF, written here
+# and not extracted.
+SPEF_TEXT = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "small"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 n\\[1\\]
+*2 q[0]
+*3 clk
+
+*PORTS
+a I
+q[0] O
+z O
+
+*D_NET *1 0.0012
+*CONN
+*I *4:Y O *D sg13g2_inv_1
+*END
+
+*D_NET *2 0.0025
+*END
+
+*D_NET *3 0.004
+*END
+
+*D_NET a 0.0003
+*END
+
+*D_NET z 0.05
+*END
+"""
 
 EXPECTED = """\
 * small as routed by the stock OpenROAD flow, written by igualperiod.routed from
@@ -26,7 +62,14 @@ XWIRE5 z VSS cparasitic C=50.0000f
 """
 
 
-def converted(tmp_path, cdl=CDL, spef=SPEF, ports=PORTS):
+def small_spef(tmp_path):
+    path = tmp_path / "small.spef"
+    path.write_text(SPEF_TEXT)
+    return path
+
+
+def converted(tmp_path, cdl=CDL, spef=None, ports=PORTS):
+    spef = spef or small_spef(tmp_path)
     name, cdl_ports, instances = read_cdl(cdl)
     output = tmp_path / "small.spice"
     write_spice(name, cdl_ports, instances, read_spef_caps(spef), ports, output)
@@ -57,7 +100,7 @@ def test_cdl_reading():
 
 @pytest.mark.parametrize("unit, farads", [("1 PF", 2.5e-15), ("1 FF", 2.5e-18), ("10 FF", 2.5e-17)])
 def test_capacitance_unit(tmp_path, unit, farads):
-    caps = read_spef_caps(edited(tmp_path, SPEF, "*C_UNIT 1 PF", f"*C_UNIT {unit}"))
+    caps = read_spef_caps(edited(tmp_path, small_spef(tmp_path), "*C_UNIT 1 PF", f"*C_UNIT {unit}"))
     assert caps["q[0]"] == pytest.approx(farads, rel=1e-12)
     assert caps["z"] == pytest.approx(20 * farads, rel=1e-12)
 
@@ -69,7 +112,7 @@ def test_port_order_follows_the_deck(tmp_path):
 
 def test_command_line(tmp_path, capsys):
     output = tmp_path / "small.spice"
-    assert main([str(CDL), str(SPEF), str(output), "--ports", " ".join(PORTS)]) == 0
+    assert main([str(CDL), str(small_spef(tmp_path)), str(output), "--ports", " ".join(PORTS)]) == 0
     assert output.read_text() == EXPECTED
     assert "4 instances" in capsys.readouterr().out
 
@@ -87,17 +130,17 @@ def test_command_line(tmp_path, capsys):
 ])
 def test_garbled_spef(tmp_path, old, new, message):
     with pytest.raises(NetlistError, match=message):
-        read_spef_caps(edited(tmp_path, SPEF, old, new))
+        read_spef_caps(edited(tmp_path, small_spef(tmp_path), old, new))
 
 
 def test_spef_net_missing_from_netlist(tmp_path):
-    spef = edited(tmp_path, SPEF, "*3 clk", "*3 clock")
+    spef = edited(tmp_path, small_spef(tmp_path), "*3 clk", "*3 clock")
     with pytest.raises(NetlistError, match="netlist lacks: clock"):
         converted(tmp_path, spef=spef)
 
 
 def test_net_without_capacitance(tmp_path):
-    spef = edited(tmp_path, SPEF, "*D_NET *3 0.004\n*END\n", "")
+    spef = edited(tmp_path, small_spef(tmp_path), "*D_NET *3 0.004\n*END\n", "")
     with pytest.raises(NetlistError, match="no capacitance for clk"):
         converted(tmp_path, spef=spef)
 
@@ -131,7 +174,7 @@ def test_missing_files(tmp_path, capsys):
         read_cdl(tmp_path / "absent.cdl")
     with pytest.raises(NetlistError, match="no SPEF file"):
         read_spef_caps(tmp_path / "absent.spef")
-    assert main([str(tmp_path / "absent.cdl"), str(SPEF), str(tmp_path / "out.spice"),
+    assert main([str(tmp_path / "absent.cdl"), str(small_spef(tmp_path)), str(tmp_path / "out.spice"),
                  "--ports", " ".join(PORTS)]) == 1
     assert "no CDL netlist" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
