@@ -13,20 +13,22 @@ igualperiod sequencer in gates: OUT edges at every phase boundary and a watchdog
 * CMP half-period, long enough for OUT to settle into 5 pF at slow_cold. RSTN is
 * released before the first rising edge. The restart comes after the first
 * falling edge, where both of OUT's registers are high, and a whole cycle of
-* phases and the next offset phase follow it. Every edge costs about 15 CPU s, so
-* the record holds no more.
+* phases and the first edges of the next offset phase follow it, so the record
+* holds each boundary of MODE 01 (offset to reference, reference to thermistor,
+* thermistor to offset) once. A run costs about 8 CPU minutes.
 .param half=200n
-.param tramp=100n
-.param trel={tramp + 150n}
+.param trel=250n
 .param tcmp={trel + 150n}
 .param trestart={tcmp + 2*half - 5n}
-.csparam tstop={tcmp + 67.5*half}
+.csparam tstop={tcmp + 53.5*half}
 
 * SUPPLIES
-* A ramp of 20 ns stopped at slow_cold and one of 2 us at 0.9 us, each with a time
-* step too small at CMP's input buffer while VDDL was low.
-VDD vdd 0 PWL(0 0 {tramp} {vdd})
-VDDL vddl 0 PWL(0 0 {tramp} {vlogic})
+* On from the start: the run begins at an operating point with RSTN low, which
+* clears every register. Supply ramps stopped with a time step too small at the
+* input buffers while VDDL was low (20 ns at slow_cold, 2 us at 0.9 us, and 100 ns
+* at reltol 1e-3 at 36 ns).
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vlogic}
 
 * CONTROL SOURCES
 * The restart lasts 33 ns, and the comparator's forced rising edge reaches the
@@ -36,8 +38,8 @@ VDDL vddl 0 PWL(0 0 {tramp} {vlogic})
 VCMP cmps 0 PULSE(0 {vlogic} {tcmp} 100p 100p {half - 100p} {2*half})
 VRST rstns 0 PWL(0 0 {trel} 0 {trel + 0.2n} {vlogic})
 VWD wds 0 PWL(0 0 {trestart} 0 {trestart + 0.2n} {vlogic} {trestart + 33n} {vlogic} {trestart + 33.2n} 0)
-VM1 m1s 0 PWL(0 0 {tramp} {mode1*vlogic})
-VM0 m0s 0 PWL(0 0 {tramp} {mode0*vlogic})
+VM1 m1s 0 {mode1*vlogic}
+VM0 m0s 0 {mode0*vlogic}
 XBCMP cmp cmps vddl 0 sg13g2_buf_1                      $ the down shifter's output stage
 XBWD restart wds vddl 0 sg13g2_buf_1                    $ as XBCMP
 XBRST rstn rstns vddl 0 sg13g2_buf_1                    $ the macro's input buffers
@@ -86,11 +88,15 @@ XR12 pre 0 cparasitic C=30f
 
 * A 1e12 ohm shunt on every node and steps of at most 5 ns. Without the shunt gear
 * and trap both stopped with a time step too small at a register's output, and with
-* 20 ns steps slow_cold stopped at the breakpoint that starts a CMP edge.
-.option method=gear maxord=2 reltol=1e-4 rshunt=1e12 klu
+* 20 ns steps slow_cold stopped at the breakpoint that starts a CMP edge. reltol
+* 1e-3 stopped at slow_cold at 12.4 us, with a time step too small in a buffer of
+* the phase register, and with 10 ns steps at tt at 4.4 us. 3e-4 takes half the
+* CPU time of 1e-4 and finds the same OUT edges at the three corners, and at tt
+* the old mux's pulse of 0.22 ns (0.21 ns at 1e-4).
+.option method=gear maxord=2 reltol=3e-4 rshunt=1e12 klu
 .control
 save v(pin1) v(pin2) v(vddl) v(cmp) v(rstn) v(restart)
-tran 0.1n $&tstop 0 5n uic
+tran 0.1n $&tstop 0 5n
 rusage all
 let vhl = 0.5*v(vddl)[length(v(vddl))-1]
 

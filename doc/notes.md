@@ -121,6 +121,18 @@ from the schematic at tt unless a note says otherwise.
   20 ns, with the shunt at 1e10 ohm, with gmin at 1e-10, with 1 ns input edges,
   with trapezoidal integration (at the 24th edge) and with first-order gear. Steps
   of at most 5 ns carried it through.
+- **Gates runs made CI an hour and more.** At reltol 1e-4 each gates run took 750 to
+  1,010 CPU s (about 20,000 points), and signoff, which starts the benches in the
+  order of the rows that judge them, started them last, so the whole CI run of
+  commit 0e23b02 took 72 minutes against 54 before. reltol 1e-3 stopped with a time
+  step too small during the 100 ns supply ramp at tt (36 ns) and, started from an
+  operating point, at slow_cold (12.4 us). The bench now starts from an operating
+  point with the supplies on and RSTN low, runs at reltol 3e-4, and ends three
+  half-periods after the thermistor-to-offset boundary instead of after a second
+  offset phase, and out_edges is the first project row. At tt, slow_cold and
+  fast_hot it took 472, 505 and 442 CPU s (`signoff sim signoff/igualperiod.toml
+  gates`, eight runs sharing the cores) and found no stray edge, and on the old
+  sequencer at tt it found the 0.22 ns pulse.
 - **Selector controls move twice at a boundary.** The selector controls are the same
   kind of function of CMP and the phase register, so at the rising edge that ends a
   phase s_refn and s_ntcp, or s_refn, or s_ntcp and s_ntcn, move twice in the RTL's
