@@ -78,6 +78,17 @@ Supply current at tt is the top run's average on VDD from the release of RSTN, w
 the 50 uA excitation included. The planted fault that is to move a model figure is
 not entered yet, because the resolution row misses without it (`signoff/pending`).
 
+Convergence: at fast_hot and rth_ratio 0.55, the worst point of the ratio-error
+rows, a top run at reltol 2.5e-5 with steps of at most 50 ns (the deck has 1e-4 and
+100 ns) read 0.0085 % of full scale against 0.0094 % (`signoff sim
+signoff/igualperiod.toml top --corner fast_hot --at rth_ratio=0.55` on commit 0e23b02
+with those two options changed). The 9 ppm is under a tenth of the margin of
+ratio_error_stretch (156 ppm) and of model_agreement (128 ppm). The other corners
+were not rerun this way. The resolution figure is the spread of 32 readings and
+reads low: from the tt parameters of run H the model gives 26.1 to 40.6 uV over four
+seeds and 35.2 uV at 512 readings, so the row misses by more than its figure.
+ota_noise comes from .noise, a linear analysis with no time step or seed.
+
 At 200 mV the thermistor equals the reference resistor, and at tt and slow_cold the
 two phases' mean packets came out equal within the record's 10 ps.
 

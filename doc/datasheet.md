@@ -165,6 +165,17 @@ block simulations. Rows marked pending are open, with their reasons in
 | isrc: DRC, LVS, extraction | 0 errors, match | 0 errors, LVS match | drawn isrc core | met |
 | planted faults | caught | sequencer parity, OUT from a mux of CMP, hold switch with its path, dummy on the wrong node: all caught | | met |
 
+Convergence: at fast_hot and rth_ratio 0.55, the worst point of the ratio-error
+rows, a top run at reltol 2.5e-5 with steps of at most 50 ns (the deck has 1e-4 and
+100 ns) read 0.0085 % of full scale against 0.0094 % (`signoff sim
+signoff/igualperiod.toml top --corner fast_hot --at rth_ratio=0.55` on commit 0e23b02
+with those two options changed). The 9 ppm is under a tenth of the margin of
+ratio_error_stretch (156 ppm) and of model_agreement (128 ppm). The other corners
+were not rerun this way. The resolution figure is the spread of 32 readings and
+reads low: from the tt parameters of run H the model gives 26.1 to 40.6 uV over four
+seeds and 35.2 uV at 512 readings, so the row misses by more than its figure.
+ota_noise comes from .noise, a linear analysis with no time step or seed.
+
 The isrc core measures 190.00 x 112.82 um (21,436 um2), drawn from the kit's PCells
 by `layout/isrc.py`.
 
