@@ -28,9 +28,10 @@ REFP REFN NTCP NTCN ──► selector (TGs, C_s, 2 x C_o) ──► VG ─► i
 
 ## Results
 
-Every figure below comes from run H, the whole of `.ci/run` (pytest, then `signoff
-run` on each configuration) on commit 0e23b02 in a clean clone with an empty HOME on
-2026-12-24, which ended in SIGNOFF OPEN with exit 0. In the whole-circuit rows every
+Every figure below comes from run I, the whole of `.ci/run` (pytest, then `signoff
+run` on each configuration) on commit 3cf5a45 in a clean clone with an empty HOME on
+2026-12-24, which ended in SIGNOFF OPEN with exit 0. Run H, the same on commit
+0e23b02 with the slower gates bench, gave the same figures. In the whole-circuit rows every
 block is a schematic with junction areas and estimated wire loads, except the isrc
 core, which is the extracted layout (capacitance only). Model rows come from the
 model with its parameters from that corner's block simulations. Pending rows are
@@ -92,9 +93,13 @@ ota_noise comes from .noise, a linear analysis with no time step or seed.
 At 200 mV the thermistor equals the reference resistor, and at tt and slow_cold the
 two phases' mean packets came out equal within the record's 10 ps.
 
-Run time: run H took 72 minutes on 8 cores (signoff's spec group 3,865 s). The
-whole-circuit decks run four phases, the model check adds one whole-circuit run at
-each corner, and the gates bench's run of the routed sequencer takes about 18 minutes
+Run time: run I took 79 minutes on 8 cores (signoff's spec group 4,215 s), over the
+aim of 60 minutes. Its whole-circuit decks ran slower than run H's (about 18 against
+16 minutes for each top run), and the gates bench's three runs (826, 748 and 493 CPU
+s) start after the benches of the specification's rows, because signoff starts the
+benches in the order of the rows that judge them. Run H, with gates runs of 753 to
+1,008 CPU s, took 72 minutes, and run F (commit 5a07589), before the gates bench, 54. The
+whole-circuit decks run four phases, and the model check adds one whole-circuit run
 at each corner.
 
 ## Status
@@ -108,10 +113,13 @@ within 72 ppm of full scale. Open, with their best figures in `signoff/pending`:
 - the current source's up/down mismatch and its slot-length spread (three attempts
   recorded), and the mismatch run, whose samples stop numerically.
 - the resolution, which the model puts at 27 uV rms because of 1/f noise in the
-  converter's I_ref and core mirrors. Two quieter converters met it in the model, but
+  converter's I_ref and core mirrors (35 uV with 512 readings in place of 32). Two quieter converters met it in the model, but
   each made one of the current source's decks stop on a time step of 1.25e-19 s, so
   both were reverted (two attempts recorded), and the planted fault that is to move
   it waits for it.
+
+The whole of CI takes 72 to 79 minutes (runs H and I), over the aim of 60 minutes
+(Run time above).
 
 The design failures met so far are in `doc/notes.md`, and the design review's
 findings in `doc/design_review.rst`.

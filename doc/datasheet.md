@@ -99,7 +99,7 @@ value. The host classes the elements as follows.
 - OUT drives up to 5 pF, the load of every whole-circuit bench. The gates bench runs
   the routed sequencer with OUT into 100 fF and into 5 pF, and OUT crosses VDDL/2
   only where its pattern does at every CMP edge, phase boundary and restart
-  (out_edges, run H).
+  (out_edges, run I).
 
 ## Noise
 
@@ -109,7 +109,7 @@ comparator's input noise from .noise, kT/C of C_s and of the 5 pF hold capacitor
 through the degenerated copy cells, the relative noise of I_ref and I_exc from .noise
 of the bias converter, and 16 MHz timer quantization, and it simulates product
 phases of 65,536 packets read in 100 ms windows with 1 mV of 50 and 60 Hz on the
-thermistor wires. At tt the model bench gives 27.3 uV rms per reading (run H)
+thermistor wires. At tt the model bench gives 27.3 uV rms per reading (run I)
 against the specification's 5 uV. Almost all of it is 1/f noise of the converter's own I_ref
 mirror and of its core mirror, which reaches T_off through the pedestal, because the
 pedestal charge follows VBG and not I_int. Without that term the model gives 1.6 uV
@@ -120,8 +120,8 @@ was withdrawn (design notes, second quiet converter). The resolution row stands 
 
 ## Results
 
-The figures come from run H, the whole of `.ci/run` on commit 0e23b02 in a clean
-clone on 2026-12-24. In the whole-circuit rows every block is a schematic with
+The figures come from run I, the whole of `.ci/run` on commit 3cf5a45 in a clean
+clone on 2026-12-24. Run H, the same on commit 0e23b02, gave the same figures. In the whole-circuit rows every block is a schematic with
 junction areas and estimated wire loads, and the isrc core is the extracted layout
 (capacitance only). Model rows come from the model with parameters from that corner's
 block simulations. Rows marked pending are open, with their reasons in
@@ -192,7 +192,7 @@ values of run F, the whole of `.ci/run` on commit 5a07589 on 2026-12-23.
 The model's line stays within 7 ppm of full scale from M = 0 to 1. The transistor
 points are the magnitudes that the ratio_error row judges, from run F. At rth_ratio
 0.55 the model and the transistors agree within 5.3, 17.7 and 72.0 ppm at tt,
-slow_cold and fast_hot (model_agreement, run H).
+slow_cold and fast_hot (model_agreement, run I).
 
 ![resolution against the phase window](resolution.png)
 

@@ -132,7 +132,9 @@ from the schematic at tt unless a note says otherwise.
   offset phase, and out_edges is the first project row. At tt, slow_cold and
   fast_hot it took 472, 505 and 442 CPU s (`signoff sim signoff/igualperiod.toml
   gates`, eight runs sharing the cores) and found no stray edge, and on the old
-  sequencer at tt it found the 0.22 ns pulse.
+  sequencer at tt it found the 0.22 ns pulse. In the whole CI run of commit 3cf5a45
+  the three runs took 826, 748 and 493 CPU s and the whole run 79 minutes, with every
+  whole-circuit deck slower than in the run before, so CI still takes over an hour.
 - **Selector controls move twice at a boundary.** The selector controls are the same
   kind of function of CMP and the phase register, so at the rising edge that ends a
   phase s_refn and s_ntcp, or s_refn, or s_ntcp and s_ntcn, move twice in the RTL's
